@@ -1,0 +1,54 @@
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := tt_027C_1v80
+
+.PHONY: all sim test unit signoff crossings records clean
+
+all: build/haaxo_control.vvp
+
+build/haaxo_control.vvp: rtl/haaxo_control.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
+# Whole oscillator at the typical corner, 25 MHz range
+sim: all
+	$(SIGNOFF) sim signoff/haaxo.toml startup_tt --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# Own tests, every configuration, then what stays open
+test: all
+	@passed=0; failed=0; start=$$(date +%s); \
+	if $(PYTHON) -m pytest -q tests; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	for config in $(CONFIGS); do \
+	  if $(SIGNOFF) run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo "Wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+# Recorded runs outside CI
+crossings: all
+	for corner in ss_n40C_1v62_cap_low ff_085C_1v98_cap_high; do \
+	  $(SIGNOFF) sim benches/crossings.toml capacitor_cv --corner $$corner; \
+	  $(SIGNOFF) sim benches/crossings.toml squarer_drive --corner $$corner; \
+	done
+	for corner in ss_n40C_1v62 ff_085C_1v98; do \
+	  $(SIGNOFF) sim benches/crossings.toml squarer_drive --corner $$corner --at vpp_in=0.4; \
+	done
+
+records: all
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --at r1=180
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --at r1=240
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL) --at c1=1e-21
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL) --at ibias=0
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,60 @@
+"""Figures of the whole oscillator from CLOCK_READY on: frequency error, duty, envelope ripple and power."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import MeasureError, average, clock, column, crossings, envelope, read_log_figures, read_raw, ripple  # noqa: E402
+
+
+def figures(columns, vdd, crystal_hz):
+    time = next(iter(columns.values()))
+    ready = column(columns, "v(clock_ready)")
+    rises = crossings(time, ready, vdd / 2, "rise")
+    if ready[0] > vdd / 2:
+        raise MeasureError("CLOCK_READY is already high where the saved data starts")
+    if not rises:
+        raise MeasureError("CLOCK_READY never rose")
+    start = rises[0]
+    inside = [index for index, moment in enumerate(time) if moment >= start]
+    window = {name: [values[index] for index in inside] for name, values in columns.items()}
+    window_time = [time[index] for index in inside]
+
+    longest = max(later - earlier for earlier, later in zip(window_time, window_time[1:]))
+    if longest > 1.001 / (250 * crystal_hz):
+        raise MeasureError(f"a step of {longest:.4g} s after CLOCK_READY is longer than T/250")
+    result = clock(window_time, column(window, "v(clk)"), vdd, least_cycles=20)
+    result["freq_error_ppm"] = 1e6 * (result["freq_hz"] / crystal_hz - 1)
+    _, amplitudes = envelope(window_time, column(window, "v(xi)"), least_cycles=20)
+    result["ripple_pct"] = ripple(amplitudes)
+    result["vpp_v"] = sum(amplitudes) / len(amplitudes)
+    edges = crossings(window_time, column(window, "v(clk)"), vdd / 2, "rise")
+    supply = average(window_time, column(window, "i(vsupply)"), edges[0], edges[-1])
+    result["power_uw"] = -1e6 * vdd * supply
+    result["ready_us"] = 1e6 * start
+    result["ready_drops"] = len(crossings(window_time, column(window, "v(clock_ready)"), vdd / 2, "fall"))
+    return result
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise MeasureError("usage: system.py FILE.raw (in $SIGNOFF_DIR), with SIGNOFF_VDD set")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+    logged = read_log_figures(os.path.join(folder, "run.log"))
+    if "crystal_hz" not in logged:
+        raise MeasureError("the deck printed no crystal_hz")
+    result = figures(read_raw(os.path.join(folder, arguments[0])), vdd, logged["crystal_hz"])
+    for name in ("freq_error_ppm", "duty_pct", "ripple_pct", "power_uw", "vpp_v", "ready_us", "ready_drops"):
+        print(f"{name} = {result[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

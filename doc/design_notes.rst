@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a failure met while designing Haaxo, with its cause and the fix now in the design.
+
+Well diode broke the operating point
+------------------------------------
+
+The kit's pw2dn diode on the isolated p-well of the gate capacitors gave a false operating point
+(XI at 0 V and a positive Re(Z)), or stalled in gmin and source stepping. We removed it from the
+schematic. The p-well to deep n-well junction (about 0.34 fF/um2 to VDD) is therefore not
+simulated, and ``haaxo_capacitors.spice`` says so beside the devices.
+
+IBIAS pin lifted to 2.5 V at ss_n40C_1v62
+-----------------------------------------
+
+A standard nfet_01v8 steering switch had its source at the diode voltage and, with body effect,
+almost no overdrive at the slow cold corner, so the bench's 10 Mohm took 0.25 uA and the pin rose
+to 2.5 V. Low-Vt steering switches hold the pin at 0.83 V there.
+
+Self-bias took 24 us with 3 Mohm
+--------------------------------
+
+At enable XO sits at VDD while XI charges through the self-bias resistor, so the start-up is large
+signal and set by that resistor. We use 2 Mohm, the bottom of the allowed range, which gives 16 us
+at tt and 21 to 23 us at the slow corners.
+
+MIM share over 55%
+------------------
+
+The first banks had 56.5% MIM in C2 (54.3% at cap high). C2's extra capacitance now sits in its
+gate share, with MIM units equal to those of C3, for 48.1% and 45.7% at tt.
+
+Leakage into PBIAS at ff_085C_1v98
+----------------------------------
+
+Off pull-ups and pass switches at L = 0.15 um leaked into PBIAS, which took the current from the
+diode (-0.08 uA with boost on). They are now L = 0.5 um.
+
+Squarer: standard PMOS too weak at the cold corner
+--------------------------------------------------
+
+With pfet_01v8 in the replica, the trip current at ss_n40C_1v62 was only 25 nA, because the two
+thresholds add up to more than 1.62 V. The replica and first stage use pfet_01v8_lvt, which
+raises it to 1.5 uA.
+
+Squarer: duty set by unequal edges
+----------------------------------
+
+A P/N width ratio of 2.4 gave 51.5 to 51.9% duty at tt because the first stage's output edges
+were unequal. Equal N and P widths fixed it. A second stage as large as the first loaded it and
+reached 57% at the cold corner, so the second stage is minimum width with the same ratio. A
+4/0.35 driver PMOS made CLK rise two to four times slower than it fell, which by chance hid the
+first stage's error at the cold corner. It is now 12 um wide, and the true 51.6% shows.
+
+Squarer: leakage with EN low
+----------------------------
+
+Low-Vt headers leaked 754 nA at ff_085C_1v98, and pfet_01v8 at L = 0.15 um still leaked 219 nA.
+Headers and driver PMOS at L = 0.35 um bring it to 0.14 nA. A 1 um header slowed the first
+stage's pull-up at the cold corner by about 0.5% of duty, so the headers are 4 um wide.
+
+ngspice measures in the squarer bench
+-------------------------------------
+
+``.meas ... param='...'`` failed with "insertnumber: fails", ``td=`` does not take a measured
+result, and a parameter named ``ln`` clashes with the built-in function. The arithmetic moved
+into ``.control``, and the supply current is averaged by integrating, because the time step is
+not uniform.
+
+Transient benches ran ten times too slowly
+------------------------------------------
+
+The first netlists drew every unit device as its own instance (283 transistors with the kit
+buffers), and a step of the core took about 2.3 ms, so a driven amplitude run needed nine minutes.
+Groups of identical units are now one instance with ``m`` and ``mult`` equal to their count, which
+gives the same current and, because the kit divides the mismatch by the square root of ``mult``,
+the same spread. The boost switches lost their own EN gates, since the logic holds every BOOST low
+in reset. The interface buffers are sky130_fd_sc_hd__buf_1.
+
+Two logic runs in one ngspice process
+-------------------------------------
+
+Icarus under d_cosim runs once a process ("This VVP simulation has already run and can not be
+reused"), so a deck with the logic can hold exactly one analysis, and two logic instances cannot
+share a deck. The start-up bench therefore runs its boost-on AC analysis in a deck of its own, and
+the power-up bench takes its two cases (EN tied to VDD, and EN after VDD) one after the other in a
+single transient.

@@ -1,0 +1,243 @@
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import amplitude  # noqa: E402
+import system  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+
+def driven(frequency, steps, c0, points=100, cycles=60):
+    """A driven bench whose circuit has a known impedance at each step: (current, gate vpp, R, CL)."""
+    omega = 2 * math.pi * frequency
+    columns = {name: [] for name in ("time", "v(carrier)", "v(envelope)", "v(xi)", "v(xo)")}
+    count = 0
+    for current, vpp, resistance, load in steps:
+        circuit = complex(resistance, -1 / (omega * load))
+        total = 1 / (1 / circuit + 1j * omega * c0)
+        for _ in range(cycles * points):
+            moment = count / (frequency * points)
+            count += 1
+            across = current * (total.real * math.sin(omega * moment) + total.imag * math.cos(omega * moment))
+            gate = 0.55 + vpp / 2 * math.sin(omega * moment + 0.3)
+            columns["time"].append(moment)
+            columns["v(carrier)"].append(math.sin(omega * moment))
+            columns["v(envelope)"].append(current)
+            columns["v(xi)"].append(gate)
+            columns["v(xo)"].append(gate - across)
+    return columns
+
+
+def magnitude_with_c0(frequency, resistance, load, c0):
+    omega = 2 * math.pi * frequency
+    return -(1 / (1 / complex(resistance, -1 / (omega * load)) + 1j * omega * c0)).real
+
+
+STEPS = [(0.5e-3, 0.45, -200.0, 8.0e-12), (0.7e-3, 0.60, -90.0, 8.1e-12), (0.9e-3, 0.75, -30.0, 8.2e-12)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_amplitude_finds_the_crossing(order):
+    result = amplitude.figures(driven(25e6, STEPS[::order], 3e-12), 60.0, 3e-12)
+    magnitudes = [magnitude_with_c0(25e6, resistance, load, 3e-12) for _, _, resistance, load in STEPS]
+    assert magnitudes[0] > 60.0 > magnitudes[1]
+    share = (60.0 - magnitudes[0]) / (magnitudes[1] - magnitudes[0])
+    assert result["vpp_v"] == pytest.approx(0.45 + share * 0.15, rel=2e-3)
+    assert result["cload_run_pf"] == pytest.approx(8.0 + share * 0.1, rel=2e-3)
+    assert result["freq_hz"] == pytest.approx(25e6, rel=1e-6)
+    current = 0.5e-3 + share * 0.2e-3
+    assert result["drive_uw"] == pytest.approx(1e6 * current ** 2 * 60 / 2, rel=5e-3)
+
+
+def test_amplitude_reads_each_step():
+    result = amplitude.figures(driven(10e6, STEPS, 2e-12), 100.0, 2e-12)
+    assert result["step1_vpp"] == pytest.approx(0.45, rel=1e-3)
+    assert result["step1_rneg"] == pytest.approx(magnitude_with_c0(10e6, -200.0, 8e-12, 2e-12), rel=1e-3)
+    assert result["step3_cload_pf"] == pytest.approx(8.2, rel=1e-3)
+
+
+def test_amplitude_without_a_bracket_fails():
+    with pytest.raises(MeasureError, match="brackets"):
+        amplitude.figures(driven(25e6, STEPS, 3e-12), 5.0, 3e-12)
+
+
+def test_amplitude_needs_three_steps():
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        amplitude.figures(driven(25e6, STEPS[:2], 3e-12), 60.0, 3e-12)
+
+
+def test_amplitude_needs_its_vectors():
+    columns = driven(25e6, STEPS, 3e-12)
+    del columns["v(xo)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        amplitude.figures(columns, 60.0, 3e-12)
+
+
+def running(frequency, ready_at, duty=0.45, vdd=1.8, supply=-100e-6, points=300, cycles=200, ripple=0.0):
+    omega = 2 * math.pi * frequency
+    period = 1 / frequency
+    columns = {name: [] for name in ("time", "v(clk)", "v(xi)", "v(xo)", "v(clock_ready)", "i(vsupply)")}
+    for index in range(cycles * points):
+        moment = index * period / points
+        phase = (moment % period) / period
+        edge = 0.01
+        if phase < edge:
+            level = phase / edge
+        elif phase < duty:
+            level = 1.0
+        elif phase < duty + edge:
+            level = 1 - (phase - duty) / edge
+        else:
+            level = 0.0
+        columns["time"].append(moment)
+        columns["v(clk)"].append(vdd * level)
+        scale = 1 + ripple / 2 * math.sin(2 * math.pi * moment / (40 * period))
+        columns["v(xi)"].append(0.55 + 0.3 * scale * math.sin(omega * moment))
+        columns["v(xo)"].append(0.55 - 0.3 * math.sin(omega * moment))
+        columns["v(clock_ready)"].append(vdd if moment > ready_at else 0.0)
+        columns["i(vsupply)"].append(supply)
+    return columns
+
+
+def test_system_figures():
+    result = system.figures(running(25e6, 1e-6, ripple=0.04), 1.8, 25e6 * (1 + 100e-6))
+    assert result["duty_pct"] == pytest.approx(45.0, abs=0.1)
+    assert result["freq_error_ppm"] == pytest.approx(-100.0, abs=0.5)
+    assert result["power_uw"] == pytest.approx(180.0, rel=1e-6)
+    assert result["ripple_pct"] == pytest.approx(4.0, abs=0.3)
+    assert result["vpp_v"] == pytest.approx(0.6, rel=0.02)
+    assert result["ready_us"] == pytest.approx(1.0, abs=0.01)
+    assert result["ready_drops"] == 0
+
+
+def test_system_counts_from_clock_ready_only():
+    columns = running(25e6, 4e-6)
+    for index, moment in enumerate(columns["time"]):
+        if moment < 4e-6:
+            columns["v(clk)"][index] = 0.9
+    assert system.figures(columns, 1.8, 25e6)["duty_pct"] == pytest.approx(45.0, abs=0.1)
+
+
+def test_system_without_clock_ready_fails():
+    with pytest.raises(MeasureError, match="never rose"):
+        system.figures(running(25e6, 1.0), 1.8, 25e6)
+
+
+def test_system_ready_before_the_data_fails():
+    with pytest.raises(MeasureError, match="already high"):
+        system.figures(running(25e6, -1.0), 1.8, 25e6)
+
+
+def test_system_refuses_coarse_steps():
+    with pytest.raises(MeasureError, match="T/250"):
+        system.figures(running(25e6, 1e-6, points=200), 1.8, 25e6)
+
+
+import powerup  # noqa: E402
+import startup  # noqa: E402
+
+
+def settling(time_constants, stop=300e-6, step=0.2e-6):
+    """Power-up records whose nodes settle exponentially with the given time constants."""
+    (supply_xi, supply_gate), (enable_xi, enable_gate) = time_constants
+    columns = {name: [] for name in ("time", "v(xi)", "v(xtop.xsquarer.gate)", "v(clock_ready)")}
+    for index in range(int(stop / step) + 1):
+        moment = index * step
+        if moment <= 150e-6:
+            xi = 0.6 * (1 - math.exp(-moment / supply_xi))
+            gate = 0.6 * (1 - math.exp(-moment / supply_gate))
+        elif moment < 200e-6:
+            xi = gate = 0.0
+        else:
+            xi = 0.6 * (1 - math.exp(-(moment - 200e-6) / enable_xi))
+            gate = 0.6 * (1 - math.exp(-(moment - 200e-6) / enable_gate))
+        columns["time"].append(moment)
+        columns["v(xi)"].append(xi)
+        columns["v(xtop.xsquarer.gate)"].append(gate)
+        columns["v(clock_ready)"].append(0.0)
+    return columns
+
+
+PHASES = [("supply", 0.0, 150e-6), ("enable", 200e-6, 300e-6)]
+
+
+@pytest.mark.parametrize("constants, slowest", [
+    (((2e-6, 1e-6), (4e-6, 1e-6)), 4e-6),
+    (((4e-6, 1e-6), (2e-6, 1e-6)), 4e-6),
+    (((1e-6, 5e-6), (1e-6, 2e-6)), 5e-6),
+])
+def test_powerup_takes_the_slowest_node(constants, slowest):
+    result = powerup.figures(settling(constants), PHASES)
+    # A node comes within 5 mV of 0.6 V once 0.6 exp(-t / tau) = 5 mV.
+    assert result["settle_us"] == pytest.approx(1e6 * slowest * math.log(0.6 / 0.005), abs=0.3)
+
+
+def test_powerup_reports_clock_ready():
+    columns = settling(((2e-6, 1e-6), (2e-6, 1e-6)))
+    columns["v(clock_ready)"][100] = 1.8
+    assert powerup.figures(columns, PHASES)["ready_max_v"] == pytest.approx(1.8)
+
+
+def test_powerup_unsettled_node_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        powerup.figures(settling(((2e-6, 1e-6), (60e-6, 1e-6))), PHASES)
+
+
+def test_powerup_needs_the_squarer_node():
+    columns = settling(((2e-6, 1e-6), (2e-6, 1e-6)))
+    del columns["v(xtop.xsquarer.gate)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        powerup.figures(columns, PHASES)
+
+
+def growing(tau, rise_at, start_amplitude=1e-6, points=50, length=None):
+    """A start-up record: the bias settles, the arm closes and the envelope grows with tau."""
+    fs = startup.CRYSTAL["fs"]
+    columns = {name: [] for name in ("time", "v(xi)", "v(xo)", "v(xtop.xsquarer.gate)", "v(clock_ready)")}
+    step = 1 / (fs * points)
+    kick_end = startup.CONNECT_S + startup.KICK_S
+    for index in range(int((length or rise_at + 2e-6) / step)):
+        moment = index * step
+        bias = 0.6 * (1 - math.exp(-moment / 3e-6))
+        amplitude = 0.0 if moment < kick_end else start_amplitude / 2 * math.exp((moment - kick_end) / tau)
+        signal = amplitude * math.sin(2 * math.pi * fs * moment)
+        columns["time"].append(moment)
+        columns["v(xi)"].append(bias + signal)
+        columns["v(xo)"].append(bias - signal)
+        columns["v(xtop.xsquarer.gate)"].append(0.8 * (1 - math.exp(-moment / 2e-6)))
+        columns["v(clock_ready)"].append(1.8 if moment > rise_at else 0.0)
+    return columns
+
+
+def rneg_for(tau):
+    fs, c1, r1 = startup.CRYSTAL["fs"], startup.CRYSTAL["c1"], startup.CRYSTAL["r1"]
+    l1 = 1 / ((2 * math.pi * fs) ** 2 * c1)
+    return 2 * l1 / tau + r1
+
+
+def test_startup_growth_matches_its_ac_figure():
+    tau = 10e-6
+    result = startup.figures(growing(tau, startup.CONNECT_S + 80e-6), rneg_for(tau), 1.8)
+    assert result["tau_us"] == pytest.approx(10.0, rel=0.01)
+    assert result["efold_error_pct"] < 1.0
+    assert result["start_uv"] == pytest.approx(1.0, rel=0.05)
+    assert result["ready_ms"] == pytest.approx(1e3 * (result["settle_us"] * 1e-6 + 80e-6), rel=1e-3)
+
+
+def test_startup_flags_a_growth_off_by_two():
+    tau = 10e-6
+    slow = startup.figures(growing(tau, startup.CONNECT_S + 80e-6), rneg_for(2 * tau), 1.8)
+    assert slow["efold_error_pct"] == pytest.approx(50.0, rel=0.02)
+    fast = startup.figures(growing(tau, startup.CONNECT_S + 80e-6), rneg_for(tau / 2), 1.8)
+    assert fast["efold_error_pct"] == pytest.approx(100.0, rel=0.02)
+
+
+def test_startup_without_clock_ready_fails():
+    columns = growing(10e-6, 1.0, length=startup.CONNECT_S + 60e-6)
+    with pytest.raises(MeasureError, match="did not rise"):
+        startup.figures(columns, rneg_for(10e-6), 1.8)
