@@ -37,18 +37,22 @@ test: all
 # Recorded runs outside CI
 crossings: all
 	for corner in ss_n40C_1v62_cap_low ff_085C_1v98_cap_high; do \
-	  $(SIGNOFF) sim benches/crossings.toml capacitor_cv --corner $$corner; \
-	  $(SIGNOFF) sim benches/crossings.toml squarer_drive --corner $$corner; \
+	  $(SIGNOFF) sim benches/records.toml capacitor_cv --corner $$corner; \
+	  $(SIGNOFF) sim benches/records.toml squarer_drive --corner $$corner; \
+	done
+	$(SIGNOFF) sim benches/records.toml ac_25m --corner ss_n40C_1v62_cap_low
+	for bench in amplitude_25m amplitude_10m; do \
+	  $(SIGNOFF) sim benches/records.toml $$bench --corner ss_n40C_1v62_cap_low; \
 	done
 	for corner in ss_n40C_1v62 ff_085C_1v98; do \
-	  $(SIGNOFF) sim benches/crossings.toml squarer_drive --corner $$corner --at vpp_in=0.4; \
+	  $(SIGNOFF) sim benches/records.toml squarer_drive --corner $$corner --at vpp_in=0.4; \
 	done
 
 records: all
-	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --at r1=180
-	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --at r1=240
-	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL) --at c1=1e-21
-	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL) --at ibias=0
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --samples 0 --at r1=180
+	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --samples 0 --at r1=240
+	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL)
+	$(SIGNOFF) sim benches/records.toml quiet_bias --corner $(TYPICAL)
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-* Driven bench: a sinusoidal current in place of the motional arm, in four steps of amplitude
+* Driven bench: a sinusoidal current in place of the motional arm, in six steps of amplitude
 
 xcore XI XO IBIAS EN RANGE BOOST BOOST BOOST BOOST BOOST BOOST BOOST BOOST BIAS_OK AMP_OK VDD 0
 + haaxo_core
@@ -25,11 +25,12 @@ xbuffer_boost 0 0 0 VDD VDD BOOST sky130_fd_sc_hd__buf_1
 * Drive current into XI, out of XO
 vcarrier carrier 0 sin(0 1 {freq})
 venvelope envelope 0 pwl(0 {drive1} {hold} {drive1} {hold+2n} {drive2} {2*hold} {drive2}
-+ {2*hold+2n} {drive3} {3*hold} {drive3} {3*hold+2n} {drive4} {4*hold} {drive4})
++ {2*hold+2n} {drive3} {3*hold} {drive3} {3*hold+2n} {drive4} {4*hold} {drive4}
++ {4*hold+2n} {drive5} {5*hold} {drive5} {5*hold+2n} {drive6} {6*hold} {drive6})
 bdrive XO XI i=v(envelope)*v(carrier)
 
 .options method=trap
-.tran {0.02/freq} {4*hold} 0 {0.02/freq}
+.tran {0.02/freq} {6*hold} 0 {0.02/freq}
 .control
 save v(xi) v(xo) v(carrier) v(envelope)
 run

@@ -54,6 +54,8 @@ itest XI XO dc 0 ac 1
 .control
 set num_threads=1
 op
+let enabled_ua = -1e6 * i(vsupply)
+print enabled_ua
 ac lin 1 {fs} {fs}
 let rneg_boost_ohm = -real(v(xo) - v(xi))
 print rneg_boost_ohm
@@ -171,11 +173,14 @@ def main():
     if "rneg_boost_ohm" not in logged:
         raise MeasureError(f"no rneg_boost_ohm in {ac_log}")
     rneg_boost_ohm = logged["rneg_boost_ohm"]
+    if "enabled_ua" not in logged:
+        raise MeasureError(f"no enabled_ua in {ac_log}")
     simulate(folder, "startup", TRAN_DECK.format(
         common=common, l1=1 / ((2 * math.pi * fs) ** 2 * CRYSTAL["c1"]), enable=ENABLE_S,
         enable_end=ENABLE_S + 2e-9, connect=CONNECT_S, connect_end=CONNECT_S + 1e-9, kick=KICK_V,
         kick_end=CONNECT_S + KICK_S, step=STEP_S, stop=STOP_S, half=vdd / 2, **values))
     result = figures(read_raw(os.path.join(folder, "startup.raw")), rneg_boost_ohm, vdd)
+    result["enabled_ua"] = logged["enabled_ua"]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

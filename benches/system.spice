@@ -14,7 +14,7 @@ cwire_xo XO 0 50f
 * Supply, with the reference drawn from it so that the power counts it
 vsupply VDD 0 {vdd}
 ireference VDD IBIAS {ibias}
-rreference VDD IBIAS 10meg
+rreference VDD IBIAS {rsource}
 
 * Enable edge and range strap through kit cells
 ven_in EN_IN 0 pwl(0 0 1u 0 1.002u {vdd})
@@ -28,8 +28,8 @@ bkick KICK 0 v={kick}*sin(2*pi*{fs}*time)*u(time-{kick_start})*u({kick_end}-time
 
 * Trapezoidal integration lowers the frequency by (w h)^2/12, so the steps must be T/250 or less
 * once data is kept. A sine at 44 times the crystal's frequency into a bare capacitor holds the
-* error control there; before tstart the run takes the coarse step. system.py checks the steps.
-vfine FINE 0 sin(0 1 {44*fs} {tstart})
+* error control there; before tfine the run takes the coarse step. system.py checks the steps.
+vfine FINE 0 sin(0 1 {44*fs} {tfine})
 cfine FINE 0 1p
 
 .options method=trap

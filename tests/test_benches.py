@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
 import amplitude  # noqa: E402
+import quiet  # noqa: E402
 import system  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -241,3 +242,43 @@ def test_startup_without_clock_ready_fails():
     columns = growing(10e-6, 1.0, length=startup.CONNECT_S + 60e-6)
     with pytest.raises(MeasureError, match="did not rise"):
         startup.figures(columns, rneg_for(10e-6), 1.8)
+
+
+def quiet_run(edges, high_start, points=20000, span=10e-6):
+    """10 us of data: CLK makes `edges` rising edges, the supply draws 100 uA with 300 uA for 2 us
+    from high_start, and CLOCK_READY has a 0.1 V bump at the same time."""
+    columns = {name: [] for name in ("time", "v(clk)", "v(clock_ready)", "i(vsupply)")}
+    for index in range(points + 1):
+        moment = span * index / points
+        phase = (moment * edges / span + 0.75) % 1.0 if edges else 0.0
+        busy = high_start <= moment < high_start + 2e-6
+        columns["time"].append(moment)
+        columns["v(clk)"].append(1.8 if phase >= 0.5 else 0.0)
+        columns["v(clock_ready)"].append(0.1 if busy else 0.0)
+        columns["i(vsupply)"].append(-300e-6 if busy else -100e-6)
+    return columns
+
+
+@pytest.mark.parametrize("high_start", [1e-6, 7e-6])
+def test_quiet_reads_the_worst_window_early_or_late(high_start):
+    result = quiet.figures(quiet_run(0, high_start), 1.8)
+    assert result["clock_edges"] == 0
+    assert result["ready_max_v"] == pytest.approx(0.1)
+    assert result["supply_ua"] == pytest.approx(140, rel=2e-3)
+    assert result["supply_max_ua"] == pytest.approx(300, rel=2e-3)
+
+
+def test_quiet_counts_clock_edges():
+    assert quiet.figures(quiet_run(25, 1e-6), 1.8)["clock_edges"] == 25
+
+
+def test_quiet_needs_the_supply():
+    columns = quiet_run(0, 1e-6)
+    del columns["i(vsupply)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        quiet.figures(columns, 1.8)
+
+
+def test_quiet_needs_two_windows():
+    with pytest.raises(MeasureError, match="under two windows"):
+        quiet.figures(quiet_run(0, 0.2e-6, points=100, span=1.5e-6), 1.8)

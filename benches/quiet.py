@@ -1,0 +1,47 @@
+"""Figures of a whole-oscillator run that must not start: CLOCK_READY, clock edges and supply current."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import MeasureError, average, column, crossings, read_raw  # noqa: E402
+
+# Supply current is judged in windows this long, so that single switching spikes do not count
+WINDOW_S = 1e-6
+
+
+def figures(columns, vdd):
+    time = next(iter(columns.values()))
+    if time[-1] - time[0] < 2 * WINDOW_S:
+        raise MeasureError(f"the data spans {time[-1] - time[0]:.3g} s, under two windows")
+    supply = column(columns, "i(vsupply)")
+    means, start = [], time[0]
+    while start + WINDOW_S <= time[-1]:
+        means.append(-average(time, supply, start, start + WINDOW_S))
+        start += WINDOW_S
+    return {
+        "ready_max_v": max(column(columns, "v(clock_ready)")),
+        "clock_edges": len(crossings(time, column(columns, "v(clk)"), vdd / 2, "rise")),
+        "supply_ua": 1e6 * -average(time, supply, time[0], time[-1]),
+        "supply_max_ua": 1e6 * max(means),
+    }
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise MeasureError("usage: quiet.py FILE.raw (in $SIGNOFF_DIR), with SIGNOFF_VDD set")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+    for name, value in figures(read_raw(os.path.join(folder, arguments[0])), vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)
