@@ -1,12 +1,11 @@
 """Regulated amplitude from a driven bench: the gate amplitude at which the settled |Rneg| equals R1."""
 
-import cmath
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, column, crossing, crossings, envelope, read_log_figures, read_raw  # noqa: E402
+from waveform import MeasureError, column, crossing, crossings, envelope, print_figures, read_log_figures, read_raw, run  # noqa: E402
 
 
 def plateaus(time, levels, least):
@@ -91,13 +90,8 @@ def main(arguments):
     if missing:
         raise MeasureError(f"the deck printed no {', '.join(missing)}")
     result = figures(read_raw(os.path.join(folder, arguments[0])), logged["target_ohm"], logged["c0_pf"] * 1e-12)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run(main)

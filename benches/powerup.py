@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, column, read_log_figures, read_raw, settle  # noqa: E402
+from waveform import MeasureError, column, print_figures, read_log_figures, read_raw, run, settle  # noqa: E402
 
 BAND_V = 0.005
 NODES = ("v(xi)", "v(xtop.xsquarer.gate)")
@@ -36,13 +36,8 @@ def main(arguments):
         raise MeasureError(f"the deck printed no {', '.join(missing)}")
     columns = read_raw(os.path.join(folder, arguments[0]))
     phases = [("supply", 0.0, logged["disable_s"]), ("enable", logged["enable_s"], logged["stop_s"])]
-    for name, value in figures(columns, phases).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures(columns, phases))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run(main)

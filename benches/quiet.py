@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, average, column, crossings, read_raw  # noqa: E402
+from waveform import MeasureError, average, column, crossings, print_figures, read_raw, run, supply_volts  # noqa: E402
 
 # Supply current is judged in windows this long, so that single switching spikes do not count
 WINDOW_S = 1e-6
@@ -31,17 +31,9 @@ def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: quiet.py FILE.raw (in $SIGNOFF_DIR), with SIGNOFF_VDD set")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
-    for name, value in figures(read_raw(os.path.join(folder, arguments[0])), vdd).items():
-        print(f"{name} = {value:.6g}")
+    vdd = supply_volts()
+    print_figures(figures(read_raw(os.path.join(folder, arguments[0])), vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run(main)

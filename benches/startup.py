@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, column, crossings, fundamental, growth, read_log_figures, read_raw, settle  # noqa: E402
+from waveform import MeasureError, column, crossings, fundamental, growth, print_figures, read_log_figures, read_raw, run, settle  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CRYSTAL = {"fs": 25e6, "c1": 5e-15, "r1": 60.0, "c0": 3e-12}
@@ -159,7 +159,9 @@ def figures(columns, rneg_boost_ohm, vdd):
     }
 
 
-def main():
+def main(arguments):
+    if arguments:
+        raise MeasureError("usage: startup.py, run by signoff with no arguments")
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -181,13 +183,8 @@ def main():
         kick_end=CONNECT_S + KICK_S, step=STEP_S, stop=STOP_S, half=vdd / 2, **values))
     result = figures(read_raw(os.path.join(folder, "startup.raw")), rneg_boost_ohm, vdd)
     result["enabled_ua"] = logged["enabled_ua"]
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run(main)

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, average, clock, column, crossings, envelope, read_log_figures, read_raw, ripple  # noqa: E402
+from waveform import MeasureError, average, clock, column, crossings, envelope, read_log_figures, read_raw, ripple, run, supply_volts  # noqa: E402
 
 
 def figures(columns, vdd, crystal_hz):
@@ -40,10 +40,7 @@ def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: system.py FILE.raw (in $SIGNOFF_DIR), with SIGNOFF_VDD set")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+    vdd = supply_volts()
     logged = read_log_figures(os.path.join(folder, "run.log"))
     if "crystal_hz" not in logged:
         raise MeasureError("the deck printed no crystal_hz")
@@ -53,8 +50,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run(main)

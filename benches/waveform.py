@@ -2,12 +2,35 @@
 
 import array
 import math
+import os
 import re
 import sys
 
 
 class MeasureError(Exception):
     """The input cannot give the figure asked for."""
+
+
+def supply_volts():
+    """The corner's VDD, which signoff sets in SIGNOFF_VDD."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Runs a post script; a MeasureError prints its message and exits 1, so signoff voids the run."""
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -86,3 +86,23 @@ reused"), so a deck with the logic can hold exactly one analysis, and two logic 
 share a deck. The start-up bench therefore runs its boost-on AC analysis in a deck of its own, and
 the power-up bench takes its two cases (EN tied to VDD, and EN after VDD) one after the other in a
 single transient.
+
+Amplitude bench steps missed the regulated point
+------------------------------------------------
+
+The first driven amplitude bench took four current steps chosen from the small-signal |Z| of the
+tank. The largest reached only 0.59 Vpp at the gate, where the cycle-averaged |Rneg| was still
+well above 60 ohm, so the bench never bracketed the point where |Rneg| equals R1. At large signal
+the amplifier's gm falls and the tank needs more drive than |Z| predicts. The bench now takes six
+steps, 0.70 to 1.75 mA at 25 MHz and 0.28 to 0.71 mA at 10 MHz, and interpolates between the two
+that bracket R1.
+
+Gate capacitors lose capacitance at the slow cold corner
+--------------------------------------------------------
+
+The C-V sweep at ss_n40C_1v62 with cap low shows C3 falling from 14.3 pF to 10.5 pF, and C2 from
+15.1 pF to 10.9 pF, when the pin rises 0.45 V above its bias, because the gate-on-VDD NMOS leaves
+strong inversion there. At the regulated swing the pins stay well inside that range: the driven
+benches read 7.51 pF (25 MHz) and 7.60 pF (10 MHz) for the running load at that corner, inside
+7.2 to 8.8 pF, so no change was needed. A larger swing, or a lower VDD, would need a larger MIM
+share, which the 55% ceiling limits.

@@ -49,7 +49,8 @@ First review
        after handover while CLOCK_READY stays high.
      - Serious
      - A lost flag brings boost back at once and drops CLOCK_READY, and the sequence restarts.
-     - ``make records``: system_25m with R1 = 180 and 240 ohm at ss_085C_1v62.
+     - ``make records``: system_25m with R1 = 180 and 240 ohm at ss_085C_1v62, recorded in
+       ``doc/records.rst``.
    * - R6
      - With EN tied high through the supply ramp the flops start anywhere, so CLOCK_READY can
        start high.
@@ -66,7 +67,8 @@ First review
    * - R8
      - The CI budget left out the faults, and 90 s amplitude runs exceed the 30 minute aim.
      - Serious
-     - Amplitude runs take four steps at T/50. Repeated unit devices are one instance each.
+     - Amplitude runs take six drive steps at T/50, about 2.3 minutes each. Repeated unit
+       devices are one instance each.
      - The CI wall time, printed by ``make test``.
    * - M1
      - 0.62 Vpp at 25 MHz needs at least 111 uA of amplifier current, not 100 uA.
@@ -94,6 +96,10 @@ First review
      - C2 may be up to 1.5 times C3, and the 10 MHz ceiling is 110 uA.
      - Rows vpp_10m and duty_10m.
 
+Bad inputs (no crystal, only its C0, and IBIAS open) are not a finding of the review, but the
+specification asks what the circuit does with them: ``make records`` runs both, recorded in
+``doc/records.rst``.
+
 Second review
 -------------
 
@@ -117,6 +123,10 @@ Second review
      - The ripple row can pass on an amplitude loop that oscillates slowly, because the window is
        short against the loop's period.
      - Serious
-     - The regulator's filter time constant is set well above the loop's crossover (see the
-       regulator). A bias-step run over two loop periods is not built yet.
+     - The regulator's filter has a time constant of 1.39 us (``regulator_drive`` at tt), so its
+       pole sits about 70 times above the loop's crossover near 26 krad/s, set by the crystal's
+       envelope (270 us at 25 MHz, 676 us at 10 MHz) and a loop gain near 7. The loop is then
+       close to first order; by our estimate the XO-XI self-bias adds a pole near 67 krad/s,
+       which costs about 20 degrees of margin. A bias-step run over two loop periods, in both ranges, is not built
+       yet.
      - ``signoff/pending`` (loop_step).
