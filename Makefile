@@ -49,8 +49,8 @@ crossings: all
 	done
 
 records: all
-	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --samples 0 --at r1=180
-	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner ss_085C_1v62 --samples 0 --at r1=240
+	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=180
+	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=240
 	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL)
 	$(SIGNOFF) sim benches/records.toml quiet_bias --corner $(TYPICAL)
 

@@ -22,9 +22,11 @@ xbuffer_en EN_IN 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 vrange_in RANGE_IN 0 {vdd*range}
 xbuffer_range RANGE_IN 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_1
 
-* Motional EMF at resonance between kick_start and kick_end
+* Motional EMF at resonance between kick_start and kick_end, after the bias has settled. It
+* grows with absolute temperature as the flag amplitude does, so that the crystal starts just
+* under the flag at every corner.
 vconnect CONNECT 0 {connect}
-bkick KICK 0 v={kick}*sin(2*pi*{fs}*time)*u(time-{kick_start})*u({kick_end}-time)
+bkick KICK 0 v={kick}*(temper+273.15)/300.15*sin(2*pi*{fs}*time)*u(time-{kick_start})*u({kick_end}-time)
 
 * Trapezoidal integration lowers the frequency by (w h)^2/12, so the steps must be T/250 or less
 * once data is kept. A sine at 44 times the crystal's frequency into a bare capacitor holds the
@@ -36,10 +38,10 @@ cfine FINE 0 1p
 .csparam fs={fs} c1={c1} c0={c0}
 .tran {coarse} {tstop} {tstart} {coarse}
 .control
-save v(clk) v(xi) v(xo) v(clock_ready) i(vsupply)
+save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply)
 run
 let crystal_hz = $&fs * (1 + $&c1 / (2 * ($&c0 + 8e-12)))
 print crystal_hz
 set filetype=binary
-write system.raw v(clk) v(xi) v(xo) v(clock_ready) i(vsupply)
+write system.raw v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply)
 .endc

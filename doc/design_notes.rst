@@ -106,3 +106,18 @@ strong inversion there. At the regulated swing the pins stay well inside that ra
 benches read 7.51 pF (25 MHz) and 7.60 pF (10 MHz) for the running load at that corner, inside
 7.2 to 8.8 pF, so no change was needed. A larger swing, or a lower VDD, would need a larger MIM
 share, which the 55% ceiling limits.
+
+System benches ended before CLOCK_READY at hot corners
+------------------------------------------------------
+
+The first system benches kicked the crystal with a fixed EMF from 2 us, while the bias was still
+starting, and kept data from 66 us (25 MHz) and 160 us (10 MHz). At ss_085C_1v62 and
+ff_085C_1v98 CLOCK_READY had not risen when the runs ended. The flag amplitude is close to PTAT
+(0.35 Vpp at -40 C, 0.43 at 27 C, 0.51 at 85 C, from ``regulator_drive``), so a fixed kick left
+the hot crystal further below its flag, and near the flag the large-signal growth is slow: with
+boost on at ss_085C_1v62 the envelope grew with a time constant of about 125 us. A kick during the
+bias start-up also raised the flag early, at 0.41 Vpp, while the regulator's reference was still
+low. The kick now comes after the bias has settled (30 us), scales with absolute temperature, and
+the saved windows start at 90 us and 185 us. Coarse runs over the whole start gave CLOCK_READY
+between 105 and 114 us at 25 MHz and between 203 and 209 us at 10 MHz over the three outer
+corners.

@@ -49,8 +49,8 @@ First review
        after handover while CLOCK_READY stays high.
      - Serious
      - A lost flag brings boost back at once and drops CLOCK_READY, and the sequence restarts.
-     - ``make records``: system_25m with R1 = 180 and 240 ohm at ss_085C_1v62, recorded in
-       ``doc/records.rst``.
+     - ``make records``: bench ``handover`` (the system deck, 600 us at T/50) with R1 = 180 and
+       240 ohm at ss_085C_1v62, recorded in ``doc/records.rst``.
    * - R6
      - With EN tied high through the supply ramp the flops start anywhere, so CLOCK_READY can
        start high.
