@@ -121,3 +121,10 @@ low. The kick now comes after the bias has settled (30 us), scales with absolute
 the saved windows start at 90 us and 185 us. Coarse runs over the whole start gave CLOCK_READY
 between 105 and 114 us at 25 MHz and between 203 and 209 us at 10 MHz over the three outer
 corners.
+
+With the crystal started under the flag, CLOCK_READY comes 1536 cycles after the flag, while the
+envelope is still making its last approach to the regulated amplitude. In the coarse runs the
+amplitude at 25 MHz overshoots by 1 to 3% and then falls slowly at ss_n40C_1v62, and still climbs
+by about 4% at ss_085C_1v62, after CLOCK_READY. The ripple figures of the system benches (up to
+3.5%, against 5%) are mostly this drift. Whether the loop rings after a bias step is the open
+loop_step run.

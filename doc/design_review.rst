@@ -50,7 +50,9 @@ First review
      - Serious
      - A lost flag brings boost back at once and drops CLOCK_READY, and the sequence restarts.
      - ``make records``: bench ``handover`` (the system deck, 600 us at T/50) with R1 = 180 and
-       240 ohm at ss_085C_1v62, recorded in ``doc/records.rst``.
+       240 ohm at ss_085C_1v62, recorded in ``doc/records.rst``: the amplitude stays under the
+       flag with boost on, so CLOCK_READY never rises. Open in ``signoff/pending``
+       (weak_crystal).
    * - R6
      - With EN tied high through the supply ramp the flops start anywhere, so CLOCK_READY can
        start high.
@@ -69,7 +71,9 @@ First review
      - Serious
      - Amplitude runs take six drive steps at T/50, about 2.3 minutes each. Repeated unit
        devices are one instance each.
-     - The CI wall time, printed by ``make test``.
+     - The CI wall time, printed by ``make test``: 2839 s (47 minutes) for the run on commit
+       c781b1e on 2026-12-24, on 8 cores, two of which carried recorded runs for most of it. The
+       30 minute aim is not met.
    * - M1
      - 0.62 Vpp at 25 MHz needs at least 111 uA of amplifier current, not 100 uA.
      - Minor

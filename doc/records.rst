@@ -3,9 +3,11 @@ Recorded runs
 
 These runs sit outside CI because they are long or answer one question once. Each was made on
 the schematic (no layout is drawn yet) with ``signoff sim`` and ``--samples 0``, on 2026-12-23 and
-2026-12-24, from the tree as committed with this file. ``make crossings`` and ``make records``
-repeat them; ``benches/records.toml`` adds the capacitor-crossing corners and the quiet benches to
-the specification's corners.
+2026-12-24. The circuit files and the logic are the ones committed with this file. The quiet runs
+were made before the system deck's kick was moved to 30 us and made to follow temperature; they
+set the kick to zero, so the move does not bear on them. ``make crossings`` and ``make records``
+repeat the runs; ``benches/records.toml`` adds the capacitor-crossing corners and the weak-crystal
+and quiet benches to the specification's corners.
 
 Capacitor banks at the crossings
 --------------------------------
@@ -76,9 +78,35 @@ amplitude, into 100 fF.
 Crystal with a grown R1
 -----------------------
 
-``make records``: ``system_25m`` at ss_085C_1v62 with R1 = 180 ohm and with 240 ohm.
+``make records``: bench ``handover``, the system deck with data from the start at T/50 for
+600 us, at ss_085C_1v62 with R1 = 180 ohm and with 240 ohm. ``benches/handover.py`` counts the
+edges of CLOCK_READY, the flag and the last boost unit, and reads the gate amplitude over the last
+10 us.
 
-RESULTS_R5
+.. list-table::
+   :header-rows: 1
+
+   * - R1
+     - CLOCK_READY rises
+     - Flag rises
+     - Boost returns
+     - Gate amplitude at 600 us
+   * - 180 ohm
+     - 0
+     - 0
+     - 0
+     - 0.484 Vpp
+   * - 240 ohm
+     - 0
+     - 0
+     - 0
+     - 0.332 Vpp
+
+Neither of the two outcomes that the review expected occurs. The crystal runs, but with every
+boost unit on its amplitude settles under the flag, which rises at 0.51 Vpp at this corner
+(``regulator_drive``), so the count never starts and CLOCK_READY stays low. The failure is safe,
+since no clock is declared ready, but the chip waits for ever. The case stays open in
+``signoff/pending`` (weak_crystal).
 
 Bad inputs
 ----------
