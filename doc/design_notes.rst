@@ -90,10 +90,10 @@ single transient.
 Amplitude bench steps missed the regulated point
 ------------------------------------------------
 
-The first driven amplitude bench took four current steps chosen from the small-signal |Z| of the
-tank. The largest reached only 0.59 Vpp at the gate, where the cycle-averaged |Rneg| was still
-well above 60 ohm, so the bench never bracketed the point where |Rneg| equals R1. At large signal
-the amplifier's gm falls and the tank needs more drive than |Z| predicts. The bench now takes six
+The first driven amplitude bench took four current steps chosen from the small-signal abs(Z) of the
+tank. The largest reached only 0.59 Vpp at the gate, where the cycle-averaged abs(Rneg) was still
+well above 60 ohm, so the bench never bracketed the point where abs(Rneg) equals R1. At large signal
+the amplifier's gm falls and the tank needs more drive than abs(Z) predicts. The bench now takes six
 steps, 0.70 to 1.75 mA at 25 MHz and 0.28 to 0.71 mA at 10 MHz, and interpolates between the two
 that bracket R1.
 
