@@ -12,7 +12,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, column, crossings, fundamental, growth, print_figures, read_log_figures, read_raw, run, settle  # noqa: E402
+from waveform import MeasureError, column, crossings, fundamental, growth, print_figures, read_log_figures, read_raw, run, settle, supply_volts  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CRYSTAL = {"fs": 25e6, "c1": 5e-15, "r1": 60.0, "c0": 3e-12}
@@ -164,9 +164,9 @@ def main(arguments):
         raise MeasureError("usage: startup.py, run by signoff with no arguments")
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("run by signoff: SIGNOFF_DIR, _HEADER, _NETLIST and _VDD must be set") from None
+    except KeyError:
+        raise MeasureError("run by signoff: SIGNOFF_DIR, _HEADER and _NETLIST must be set") from None
+    vdd = supply_volts()
     fs = CRYSTAL["fs"]
     values = dict(CRYSTAL, header=header, netlist=netlist, root=ROOT, buffer=kit_cell("sky130_fd_sc_hd__buf_1"))
     common = COMMON.format(**values)

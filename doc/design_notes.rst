@@ -118,7 +118,9 @@ the hot crystal further below its flag, and near the flag the large-signal growt
 boost on at ss_085C_1v62 the envelope grew with a time constant of about 125 us. A kick during the
 bias start-up also raised the flag early, at 0.41 Vpp, while the regulator's reference was still
 low. The kick now comes after the bias has settled (30 us), scales with absolute temperature, and
-the saved windows start at 90 us and 185 us. Coarse runs over the whole start gave CLOCK_READY
+the saved windows start at 90 us and 185 us. The first weak-crystal runs (R1 = 180 and
+240 ohm) used the same short system deck and ended before anything could be read, so the
+weak-crystal bench ``handover`` keeps 600 us at T/50. Coarse runs over the whole start gave CLOCK_READY
 between 105 and 114 us at 25 MHz and between 203 and 209 us at 10 MHz over the three outer
 corners.
 
