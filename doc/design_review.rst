@@ -72,8 +72,9 @@ First review
      - Amplitude runs take six drive steps at T/50, about 2.3 minutes each. Repeated unit
        devices are one instance each.
      - The CI wall time, printed by ``make test``: 2839 s (47 minutes) for the run on commit
-       c781b1e on 2026-12-24, on 8 cores, two of which carried recorded runs for most of it. The
-       30 minute aim is not met.
+       c781b1e on 2026-12-24, on 8 cores, two of which carried recorded runs for most of it,
+       and 2683 s (45 minutes) for the run on commit 8e47c83 with nothing else running. The 30
+       minute aim is not met.
    * - M1
      - 0.62 Vpp at 25 MHz needs at least 111 uA of amplifier current, not 100 uA.
      - Minor

@@ -24,7 +24,7 @@ XI-| PMOS load |   | filter, flag      |            | boost step-down  |
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on commit c781b1e on 2026-12-24, which ran `signoff run signoff/haaxo.toml` (SIGNOFF OPEN). All were simulated on the schematic netlists: the core is not drawn yet, so nothing is extracted. "Worst" is the figure nearest its limit over the four corners of the specification (tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_085C_1v98), at the corner named.
+Every figure below comes from one CI run, `.ci/run` on commit c781b1e on 2026-12-24, which ran `signoff run signoff/haaxo.toml` (SIGNOFF OPEN); the CI run on commit 8e47c83 gave the same figures to every printed digit. All were simulated on the schematic netlists: the core is not drawn yet, so nothing is extracted. "Worst" is the figure nearest its limit over the four corners of the specification (tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_085C_1v98), at the corner named.
 
 | Row | Bench | Limit | tt_027C_1v80 | Worst | Worst at |
 |---|---|---|---|---|---|
