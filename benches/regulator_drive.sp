@@ -25,8 +25,9 @@ regulator_drive: haaxo_regulator alone, XI driven in amplitude steps and slow ra
 vsupply vdd 0 {vdd}
 vlogic logic 0 {vdd}
 
-* Enable through a kit buffer
+* Enable and bias_ok through kit buffers
 xenable logic 0 0 logic logic en sky130_fd_sc_hd__buf_2
+xbias_ok logic 0 0 logic logic bias_ok sky130_fd_sc_hd__buf_2
 
 * Bench copy of the bias block's NMOS diode
 ibias 0 nbias dc 10u
@@ -62,7 +63,7 @@ rdrive drive xi {rdrive}
 cgate xi 0 {cgate}
 
 .include spice/haaxo_regulator.spice
-xregulator xi nbias cut en amp_ok vdd 0 haaxo_regulator
+xregulator xi nbias cut en bias_ok amp_ok vdd 0 haaxo_regulator
 
 .control
 save v(xi) v(amplitude) v(amp_ok) i(vcut) i(vsupply)

@@ -1,6 +1,6 @@
 * Haaxo amplifier: NMOS transconductor with a unit PMOS current-source load
 
-.subckt haaxo_amplifier XI XO EN PBIAS PRANGE PBOOST0 PBOOST1 PBOOST2 PBOOST3 PBOOST4 PBOOST5
+.subckt haaxo_amplifier XI XO EN CUT PBIAS PRANGE PBOOST0 PBOOST1 PBOOST2 PBOOST3 PBOOST4 PBOOST5
 + PBOOST6 PBOOST7 VDD VSS
 
 * Transconductor
@@ -8,9 +8,13 @@
 * at 280 uA at ss_085C_1v62. Its Cgd of about 60 fF bridges the pins.
 xgm XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 
+* Bias diode
+* The diode of the bias mirror sits in the load array, so that every unit matches it. The link
+* to PBIAS and the EN-low pull-ups are in haaxo_bias.
+xdiode CUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
 * Load units
-* Each unit is an exact copy of the PMOS diode in haaxo_bias and carries the diode current
-* (10 uA less the cut). W = 16 um keeps the diode's Vsg low enough for the NMOS mirror to hold
+* Each unit is an exact copy of the diode and carries the diode current (10 uA less the cut). W = 16 um keeps the diode's Vsg low enough for the NMOS mirror to hold
 * 0.3 V at ss_n40C_1v62, and L = 2 um keeps each unit under 1 uS of output conductance.
 
 * Base units

@@ -25,9 +25,8 @@ xref NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd
 xmirror CUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 
 * PMOS diode
-* The same unit as every load unit of haaxo_amplifier. The regulator sources its cut into CUT,
-* so this device carries 10 uA less the cut.
-xdiode CUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The diode is a unit of the load array in haaxo_amplifier, where it is drawn among the load
+* units. The regulator sources its cut into CUT, so the diode carries 10 uA less the cut.
 
 * Diode link and EN-low pull-ups
 * The link opens with EN low so that PBIAS can be pulled to VDD. Its few hundred ohms against

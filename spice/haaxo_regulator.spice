@@ -2,7 +2,7 @@
 * The detector follows Vittoz, Degrauwe and Bitz, "High-Performance Crystal Oscillator
 * Circuits: Theory and Application" (IEEE Journal of Solid-State Circuits, 1988).
 
-.subckt haaxo_regulator XI NBIAS CUT EN AMP_OK VDD VSS
+.subckt haaxo_regulator XI NBIAS CUT EN BIAS_OK AMP_OK VDD VSS
 
 * Enable inverter
 * Minimum size, it only drives two small pull-downs
@@ -39,8 +39,6 @@ xseries_cap3 XI detector_gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xshunt_cap1 VSS detector_gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xshunt_cap2 VSS detector_gate sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xshunt_cap3 VSS detector_gate sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
-* Estimated wire
-cwire_detector_gate detector_gate VSS 10f
 
 * Detector, two reference units
 * 40 um2 keeps the Vth and voff spread of the pair to about 3% of the detector current,
@@ -89,12 +87,12 @@ xhysteresis_upper hysteresis_top NBIAS hysteresis_middle VSS sky130_fd_pr__nfet_
 xhysteresis_lower hysteresis_middle NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Flag clear without bias
-* With NBIAS at 0 V and EN high both sides of the flag node are down to leakage, and
-* the flag copy's drain junction lifts it with VDD. A bias unit against a pull-up of well
-* under 1 uA senses the bias, and the pull-down clears the flag until it is there.
-xbias_sense bias_missing NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbias_pullup bias_missing VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xflag_clear flag bias_missing VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* With NBIAS at 0 V and EN high both sides of the flag node are down to leakage, and the flag
+* copy's drain junction lifts it with VDD. BIAS_OK rises only once the reference has been present
+* for its delay, so the clear follows it rather than racing a sense unit against a pull-up.
+xbias_ok_p bias_ok_n BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbias_ok_n bias_ok_n BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xflag_clear flag bias_ok_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * 55 fF holds the flag node down while VDD ramps, before the pull-down can work
 xflag_hold VSS flag sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xflag_off flag enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
