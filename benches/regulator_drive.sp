@@ -132,6 +132,11 @@ let rise_at = rise_time - 1e-6*tau_us
 let fall_at = fall_time - 1e-6*tau_us
 meas tran rise_vpp find v(amplitude) at=$&rise_at
 meas tran fall_vpp find v(amplitude) at=$&fall_at
+
+* Flag thresholds against the regulated amplitude
+let flag_ratio = rise_vpp/regulated_vpp
+let flag_fall_ratio = fall_vpp/regulated_vpp
+print flag_ratio flag_fall_ratio
 .endc
 
 .end
