@@ -52,9 +52,9 @@ vsteps steps 0 pwl(
 * flag thresholds, so that every corner is crossed
 vramps ramps 0 pwl(
 + 0 0 {first + 7*hold} 0
-+ {ramp_start} 0 {ramp_start + edge} 0.30
-+ {ramp_start + ramp} 0.54 {ramp_start + ramp + 1u} 0.54
-+ {ramp_start + 2*ramp + 1u} 0.26 )
++ {ramp_start} 0 {ramp_start + edge} 0.15
++ {ramp_start + ramp} 0.50 {ramp_start + ramp + 1u} 0.50
++ {ramp_start + 2*ramp + 1u} 0.10 )
 bamplitude amplitude 0 v = v(steps) + v(ramps)*(temper + 273.15)/300.15
 
 * Gate drive through 1 kohm into 16 pF, scaled so that XI sees the program

@@ -76,11 +76,12 @@ xcut CUT cut_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 as=4.64 ad=4
 xcut_off cut_gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * Amplitude flag
-* Five load units against 1 uA, plus 0.5 uA while the flag is low: it rises where the
-* detector carries 0.3 uA and falls at 0.2 uA, about 0.68 and 0.52 of the regulated
-* amplitude
-xflag_copy flag filtered VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=5 as=0.87 ad=0.87 ps=7.74 pd=7.74
-xflag_sink flag NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Thirteen load units against 2 uA, plus 0.5 uA while the flag is low: it rises where the
+* detector carries 0.19 uA and falls at 0.15 uA, about 0.52 and 0.39 of the regulated
+* amplitude. The fall sits that low so that a crystal of three times its nominal R1 still
+* holds the flag with boost off; the squarer gives a clean clock down to 0.2 Vpp.
+xflag_copy flag filtered VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=8 nf=13 as=1.885 ad=1.885 ps=16.77 pd=16.77
+xflag_sink flag NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 as=0.58 ad=0.58 ps=5.16 pd=5.16
 * Two bias units in series give the 0.5 uA of hysteresis
 xhysteresis_switch flag flag_n hysteresis_top VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhysteresis_upper hysteresis_top NBIAS hysteresis_middle VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
