@@ -1,5 +1,6 @@
 """Layout of haaxo_amplifier (spice/haaxo_amplifier.spice)."""
 
+import math
 import os
 import sys
 
@@ -9,9 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as d  # noqa: E402
 
 # load array
-UNIT_W, UNIT_L, UNIT_NF = 4, 2, 4
+UNIT_FINGER_W, UNIT_L, UNIT_NF = 4, 2, 4
 SLOT_PITCH = 14.5
-ROW_PITCH = 12.5
+ROW_PITCH = 13.5
 ARRAY_X, ARRAY_Y = 10.0, 31.0
 
 # Slot plan, one string per row from the bottom. B base, R range, D diode, 0-7 boost
@@ -26,10 +27,12 @@ ROWS = [
 
 # channel tracks above each row, met3, numbered up from the drain strap
 TRACK_Y0, TRACK_PITCH, TRACK_W = 6.1, 0.9, 0.5
+# A VDD track shields the bias gates from XO, which would otherwise couple about 65 fF
+# onto PBIAS along the rows.
 ROW_TRACKS = [
-    ["XO", "PBIAS", "PRANGE", "PBOOST1", "PBOOST3", "PBOOST5"],
-    ["XO", "PBIAS", "PRANGE", "CUT", "PBOOST6", "PBOOST7"],
-    ["XO", "PBIAS", "PRANGE", "PBOOST0", "PBOOST2", "PBOOST4"],
+    ["XO", "VDD", "PBIAS", "PRANGE", "PBOOST1", "PBOOST3", "PBOOST5"],
+    ["XO", "VDD", "PBIAS", "PRANGE", "CUT", "PBOOST6", "PBOOST7"],
+    ["XO", "VDD", "PBIAS", "PRANGE", "PBOOST0", "PBOOST2", "PBOOST4"],
 ]
 TRUNK_X = {"PBIAS": 4.0, "PRANGE": 5.5}
 GATE_STUB_X, DRAIN_STUB_X = 1.0, 4.75
@@ -43,7 +46,6 @@ RES_X, RES_Y, RES_PITCH = 12.0, 2.55, 1.0
 GM_W, GM_L, GM_NF = 5, 0.5, 48
 GM_Y = 19.0
 
-CELL_W = 231.0
 TRUNK_W = 2.0
 
 
@@ -60,8 +62,8 @@ def unit_kind(symbol):
 
 
 def track_box(row, name, x1, x2):
-    k = ROW_TRACKS[row].index(name)
-    y = ARRAY_Y + row * ROW_PITCH + TRACK_Y0 + k * TRACK_PITCH
+    index = ROW_TRACKS[row].index(name)
+    y = ARRAY_Y + row * ROW_PITCH + TRACK_Y0 + index * TRACK_PITCH
     return d.box(x1, y - TRACK_W / 2, x2, y + TRACK_W / 2)
 
 
@@ -83,13 +85,15 @@ def tie_dummy(cell, pins):
 
 
 def draw_load_array(layout, cell, ports):
-    unit, unit_pins = d.fet(layout, "pfet_01v8", UNIT_W, UNIT_L, UNIT_NF, name="haaxo_load_unit")
-    top_track = ARRAY_Y + 2 * ROW_PITCH + TRACK_Y0 + 5 * TRACK_PITCH + TRACK_W / 2
-    inner = (ARRAY_X - 1.5, ARRAY_Y - 1.0, ARRAY_X + 14 * SLOT_PITCH + 9.5 + 1.5,
-             top_track + 0.6)
+    unit, unit_pins = d.fet(layout, "pfet_01v8", UNIT_FINGER_W, UNIT_L, UNIT_NF,
+                            name="haaxo_load_unit")
+    top_track = ARRAY_Y + 2 * ROW_PITCH + TRACK_Y0 + 6 * TRACK_PITCH + TRACK_W / 2
+    unit_width = UNIT_NF * (UNIT_L + d.SD) + d.SD
+    inner = (ARRAY_X - 1.5, ARRAY_Y - 1.0,
+             ARRAY_X + (len(ROWS[0]) - 1) * SLOT_PITCH + unit_width + 1.5, top_track + 0.6)
     ring, ring_pins = d.guard_ring(layout, "n", inner[2] - inner[0], inner[3] - inner[1],
                                    width=1.0, name="haaxo_load_ring")
-    ring_pins = d.place(cell, ring, ring_pins, inner[0], inner[1])
+    d.place(cell, ring, ring_pins, inner[0], inner[1])
     d.rect(cell, "nwell", inner[0] - 1.18, inner[1] - 1.18, inner[2] + 1.18, inner[3] + 1.18)
 
     # Rows above the first get a tap strip under their source rail, because the middle row
@@ -111,18 +115,22 @@ def draw_load_array(layout, cell, ports):
                 continue
             drain_net = "CUT" if kind == "diode" else "XO"
             gate = track_box(row, gate_net, x + GATE_STUB_X - 0.25, x + GATE_STUB_X + 0.25)
-            d.rect(cell, "met1", x + GATE_STUB_X - 0.15, y + 4.4, x + GATE_STUB_X + 0.15,
-                   gate.top * 0.001)
+            d.rect(cell, "met1", x + GATE_STUB_X - 0.15, pins["G"][0].bottom * 0.001,
+                   x + GATE_STUB_X + 0.15, gate.top * 0.001)
             d.via_stack(cell, gate, "met1", "met3")
             drain = track_box(row, drain_net, x + DRAIN_STUB_X - 0.25, x + DRAIN_STUB_X + 0.25)
-            d.rect(cell, "met2", x + DRAIN_STUB_X - 0.15, y + 5.0, x + DRAIN_STUB_X + 0.15,
-                   drain.top * 0.001)
+            d.rect(cell, "met2", x + DRAIN_STUB_X - 0.15, pins["D"][0].bottom * 0.001,
+                   x + DRAIN_STUB_X + 0.15, drain.top * 0.001)
             d.via_stack(cell, drain, "met2", "met3")
             for net, stub in ((gate_net, GATE_STUB_X), (drain_net, DRAIN_STUB_X)):
                 low, high = spans.get((row, net), (1e9, -1e9))
                 spans[(row, net)] = (min(low, x + stub - 0.25), max(high, x + stub + 0.25))
 
     # channel tracks and the left-hand trunks
+    for row in range(3):
+        d.fill(cell, "met3", track_box(row, "VDD", inner[0] - 1.0, inner[2] + 1.0))
+        for x in (inner[0] - 1.0, inner[2]):
+            d.via_stack(cell, track_box(row, "VDD", x, x + 1.0), "met1", "met3")
     for (row, net), (low, high) in spans.items():
         if net in TRUNK_X:
             low = TRUNK_X[net] - 0.25
@@ -139,9 +147,9 @@ def draw_load_array(layout, cell, ports):
     for net in ("PBIAS", "PRANGE", "CUT", "PBOOST6", "PBOOST7"):
         ports[net] = ("met3", track_box(1, net, 0, 1.0))
     for row in (0, 2):
-        for net in ROW_TRACKS[row][3:]:
+        for net in ROW_TRACKS[row][4:]:
             ports[net] = ("met3", track_box(row, net, 0, 1.0))
-    return inner, ring_pins
+    return inner
 
 
 def draw_resistor(layout, cell):
@@ -186,7 +194,7 @@ def draw(layout):
     """
     cell = layout.create_cell("haaxo_amplifier")
     ports = {}
-    array_inner, array_ring = draw_load_array(layout, cell, ports)
+    array_inner = draw_load_array(layout, cell, ports)
     res_inner, xo_pad, xi_pad = draw_resistor(layout, cell)
 
     xo_x = ARRAY_X + 7 * SLOT_PITCH + DRAIN_STUB_X
@@ -286,12 +294,13 @@ def draw(layout):
                                 d.um(en_n_y + 0.2)))
 
     # supply rails on the cell edges
+    cell_w = math.ceil(res_inner[2] + 1.0)
     d.via_stack(cell, d.box(res_inner[0] - 1.0, 0, res_inner[2] + 1.0, 1.0), "met1", "met2")
-    d.rect(cell, "met2", 0, 0, CELL_W, 1.0)
+    d.rect(cell, "met2", 0, 0, cell_w, 1.0)
     top = array_inner[3]
     d.via_stack(cell, d.box(array_inner[0] - 1.0, top, array_inner[2] + 1.0, top + 1.0),
                 "met1", "met2")
-    d.rect(cell, "met2", 0, top, CELL_W, top + 1.0)
+    d.rect(cell, "met2", 0, top, cell_w, top + 1.0)
     ports["VSS"] = ("met2", d.box(0, 0, 1.0, 1.0))
     ports["VDD"] = ("met2", d.box(0, top, 1.0, top + 1.0))
 

@@ -9,7 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import devices as d  # noqa: E402
 
 # bank contents, re-centred after extraction
-MIM_SIDE = 19.9
+# The MIM pitch stays fixed while the unit side is re-centred, so the outline and the ports
+# do not move.
+MIM_SIDE = 18.0
+MIM_PITCH = 21.1
 MIM_COLUMNS, MIM_ROWS = 3, 3
 GATE_W, GATE_L = 5, 2
 C3_GATE_FINGERS = [20] * 5
@@ -30,17 +33,19 @@ def finger_width(fingers):
 
 
 def draw_bank(layout, name, fingers_per_device):
-    """Draw one bank with its MIM array from the origin; return (cell, pins).
+    """Draw one bank with its MIM array from the origin; return (cell, pins, width, height).
 
-    pins: "pin" met4 sheet, "VSS" met3 sheet top strip, "VDD" met2 stubs at the bottom.
+    pins: "pin" met4 sheet, "VSS" met2/met3 strip on top, "VDD" met2 stubs at the bottom.
+    width and height are those of the MIM array.
     """
     cell = layout.create_cell(name)
-    array_w = MIM_COLUMNS * MIM_SIDE + (MIM_COLUMNS - 1) * MIM_GAP
-    array_h = MIM_ROWS * MIM_SIDE + (MIM_ROWS - 1) * MIM_GAP
+    array_w = MIM_COLUMNS * MIM_PITCH - MIM_GAP
+    array_h = MIM_ROWS * MIM_PITCH - MIM_GAP
+    inset = (MIM_PITCH - MIM_GAP - MIM_SIDE) / 2
     unit, unit_pins = d.mim(layout, MIM_SIDE, MIM_SIDE, name=f"{name}_mim")
     for column in range(MIM_COLUMNS):
         for row in range(MIM_ROWS):
-            d.place(cell, unit, unit_pins, column * (MIM_SIDE + MIM_GAP), row * (MIM_SIDE + MIM_GAP))
+            d.place(cell, unit, unit_pins, column * MIM_PITCH + inset, row * MIM_PITCH + inset)
 
     # gate devices in the isolated p-well, centred under the MIM array
     widest = finger_width(max(max(C3_GATE_FINGERS), max(C2_GATE_FINGERS)))
@@ -91,33 +96,35 @@ def draw_bank(layout, name, fingers_per_device):
     d.rect(cell, "met2", bus_x, landing.top * 0.001, bus_x + 1.0, top_row)
     d.via_stack(cell, landing, "met2", "met4")
 
-    # VSS ring outside the well, tied up to the bottom plate above the array
+    # plates
+    top_edge = array_h + 3.4
+    d.rect(cell, "met3", -0.5, -0.5, array_w + 0.5, top_edge)
+    vss = d.box(-0.5, array_h + 1.9, array_w + 0.5, top_edge)
+    d.via_stack(cell, vss, "met2", "met3")
+
+    # VSS ring outside the well
+    # It reaches the VSS strip on met2, because a via2 near the capm breaks capm.8.
     vss_inner = [well[0] - 2.0, well[1] - 2.0, well[2] + 2.0, well[3] + 2.0]
     ring, ring_pins = d.guard_ring(layout, "p", vss_inner[2] - vss_inner[0],
                                    vss_inner[3] - vss_inner[1], width=0.5, name=f"{name}_vss_ring")
     ring_pins = d.place(cell, ring, ring_pins, vss_inner[0], vss_inner[1])
-
-    # plates
-    top_edge = array_h + 3.4
-    d.rect(cell, "met3", -0.5, -0.5, array_w + 0.5, top_edge)
     top_side = ring_pins["B"][1]
-    for x in range(4):
-        left = vss_inner[0] + 2.0 + x * (vss_inner[2] - vss_inner[0] - 4.0) / 3
-        d.via_stack(cell, d.box(left - 1.0, top_side.bottom * 0.001, left + 1.0,
-                                top_side.top * 0.001), "met1", "met3")
-    vss = d.box(-0.5, array_h + 1.9, array_w + 0.5, top_edge)
-    d.via_stack(cell, vss, "met2", "met3")
+    side_y = top_side.center().y * 0.001
+    for index in range(4):
+        x = vss_inner[0] + 2.0 + index * (vss_inner[2] - vss_inner[0] - 4.0) / 3
+        d.rect(cell, "met2", x - 0.5, side_y - 0.25, x + 0.5, array_h + 2.5)
+        d.rect(cell, "via", x - 0.075, side_y - 0.075, x + 0.075, side_y + 0.075)
     d.rect(cell, "met4", 0, landing.bottom * 0.001, array_w, array_h)
     pin = d.box(0, landing.bottom * 0.001, array_w, array_h)
 
     # VDD from the n-tap ring down to the bottom edge
     vdd = []
     ntap_bottom = ntap_inner[1] - 0.6
-    for x in (8.0, 24.0):
+    for x in (well[0] + 5.0, well[0] + 21.0):
         d.rect(cell, "met2", x, -7.0, x + 1.0, ntap_inner[1])
         d.rect(cell, "via", x + 0.425, ntap_bottom + 0.225, x + 0.575, ntap_bottom + 0.375)
         vdd.append(d.box(x, -7.0, x + 1.0, -5.5))
-    return cell, {"pin": [pin], "VSS": [vss], "VDD": vdd, "width": array_w, "height": array_h}
+    return cell, {"pin": [pin], "VSS": [vss], "VDD": vdd}, array_w, array_h
 
 
 def draw(layout):
@@ -126,12 +133,8 @@ def draw(layout):
     ports maps each port name to (metal, db.Box of its label).
     """
     cell = layout.create_cell("haaxo_capacitors")
-    c3, c3_pins = draw_bank(layout, "haaxo_c3_bank", C3_GATE_FINGERS)
-    c2, c2_pins = draw_bank(layout, "haaxo_c2_bank", C2_GATE_FINGERS)
-    width = c3_pins.pop("width")
-    height = c3_pins.pop("height")
-    c2_pins.pop("width")
-    c2_pins.pop("height")
+    c3, c3_pins, width, height = draw_bank(layout, "haaxo_c3_bank", C3_GATE_FINGERS)
+    c2, c2_pins, _, _ = draw_bank(layout, "haaxo_c2_bank", C2_GATE_FINGERS)
     bank_x, bank_y = 2.0, 7.0
     centre = bank_x + width + BANK_GAP / 2
     cell_w = 2 * centre

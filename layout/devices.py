@@ -25,7 +25,6 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "lvtn": (125, 44),
-    "hvtp": (78, 44),
 }
 
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -39,8 +38,6 @@ CUTS = {
     "met2": ("via2", 0.2, 0.2, 0.085, 0.085),
     "met3": ("via3", 0.2, 0.2, 0.09, 0.09),
 }
-
-MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
 # FET layout constants
 SD = 0.3        # source/drain stripe between gates
@@ -117,7 +114,8 @@ def cut_array(cell, name, x1, y1, x2, y2, size, space, margin):
 def via_stack(cell, shape, bottom, top):
     """Draw metals from bottom to top over a db.Box, with a full cut array between each pair.
 
-    Draws straight into cell. The box should be at least 0.5 um on a side above met2.
+    Draws straight into cell. Each side must hold one cut and its enclosure, which takes
+    0.32 um for via, 0.37 for via2 and 0.38 for via3; a smaller box raises ValueError.
     Returns a dict from metal name to the db.Box drawn on it.
     """
     dbu = 0.001
@@ -155,7 +153,8 @@ def fet(layout, kind, w, l, nf=1, strap=0.4, name=None):
 
     kind is "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8" or "pfet_01v8_lvt". Gates run
     vertically. The diffusion spans x from 0 to nf * (l + 0.3) + 0.3 and y from 0 to w;
-    stripe 0 (leftmost) is a source, and sources and drains alternate.
+    stripe 0 (leftmost) is a source, and sources and drains alternate. strap is the
+    width of the source and drain straps.
     pins:
       "S": [met1 strap below the diffusion], joined to every source stripe
       "G": [met1 bus above the diffusion], on the poly bus that joins every gate
@@ -285,8 +284,9 @@ def mim(layout, w, l, name=None):
     pins:
       "top": [met4 plate, the capm shrunk by 0.1 um] (first terminal in the netlist)
       "bottom": [met3 plate, the capm grown by 0.14 um]
-    Other met3 must keep 1.34 um from the capm (Magic's capm.11) and join the bottom
-    plate only by abutting it.
+    Other met3 must keep 1.34 um from the capm (Magic's capm.11) and 1.2 um from the
+    bottom plate, and a via2 must keep 0.1 um from the capm (capm.8). Units may share
+    one met3 bottom plate.
     """
     cell = new_cell(layout, name or f"mim_{w:g}x{l:g}".replace(".", "p"))
     rect(cell, "capm", 0, 0, w, l)

@@ -5,19 +5,21 @@
 * C3 MIM share, 9 units
 * MIM is held under half of each bank because the cap corners move it by +12.2/-11.6% against a
 * +-10% load window. C2 carries half a gate device more than C3 to match the regulator, squarer
-* and amplifier gate on XI, so that both pins load about 16.1 pF at tt. The 19.9 um units centre
-* the zero-amplitude load reading at 7.9 pF at tt.
-xc3_mim XI VSS sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 mult=9 m=9
+* and amplifier gate on XI. The 18 um units are centred on the extracted core, where the plate
+* wiring and the p-well junction add about 1 pF to each pin: the load then reads 7.5 pF at zero
+* amplitude at ff_085C_1v98 and about 8.5 pF running at ss_085C_1v62.
+xc3_mim XI VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=9 m=9
 
 * C3 gate share, five devices
 * nfet_01v8 with its gate on VDD and its channel and isolated p-well on the pin. Fingers of 5 um
 * at L = 2 um keep the channel resistance, which the model leaves out, near 2 ohm in series at
-* 25 MHz by hand. The p-well to deep n-well junction (about 0.34 fF/um2 to VDD) is not drawn
-* here, because the kit's pw2dn diode stalls the operating point in ngspice.
+* 25 MHz by hand. The p-well to deep n-well junction is left out of the schematic, because the
+* kit's pw2dn diode stalls the operating point in ngspice. The extraction gives it as a linear
+* capacitor to VDD (about 0.57 pF a bank).
 xc3_gate XI VDD XI XI sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 mult=5 m=5
 
 * C2 MIM share, 9 units
-xc2_mim XO VSS sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 mult=9 m=9
+xc2_mim XO VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=9 m=9
 
 * C2 gate share, five and a half devices
 xc2_gate XO VDD XO XO sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 mult=5 m=5
