@@ -35,17 +35,12 @@ test: all
 	test $$failed -eq 0
 
 # Recorded runs outside CI
+CROSSINGS := ss_n40C_1v98 ff_085C_1v62 ff_n40C_1v98 ss_n40C_1v62_cap_low ff_085C_1v98_cap_high
 crossings: all
-	for corner in ss_n40C_1v62_cap_low ff_085C_1v98_cap_high; do \
-	  $(SIGNOFF) sim benches/records.toml capacitor_cv --corner $$corner; \
-	  $(SIGNOFF) sim benches/records.toml squarer_drive --corner $$corner; \
-	done
-	$(SIGNOFF) sim benches/records.toml ac_25m --corner ss_n40C_1v62_cap_low
-	for bench in amplitude_25m amplitude_10m; do \
-	  $(SIGNOFF) sim benches/records.toml $$bench --corner ss_n40C_1v62_cap_low; \
-	done
-	for corner in ss_n40C_1v62 ff_085C_1v98; do \
-	  $(SIGNOFF) sim benches/records.toml squarer_drive --corner $$corner --at vpp_in=0.4; \
+	for corner in $(CROSSINGS); do \
+	  for bench in capacitor_cv regulator_drive squarer_drive ac_25m powerup; do \
+	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/records/$$bench.$$corner || exit 1; \
+	  done; \
 	done
 
 records: all
