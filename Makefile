@@ -1,9 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT := $(wildcard layout/*.py)
+CORE_SCHEMATIC := spice/haaxo_amplifier.spice spice/haaxo_capacitors.spice spice/haaxo_regulator.spice spice/haaxo_bias.spice spice/haaxo_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 
-.PHONY: all sim test unit signoff crossings records clean
+.PHONY: all gds extracted picture sim test unit signoff crossings records clean
 
 all: build/haaxo_control.vvp
 
@@ -11,19 +14,33 @@ build/haaxo_control.vvp: rtl/haaxo_control.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
+# Core layout, and its extraction with the parallel fingers merged for the transient benches
+gds: build/gds/haaxo_core.gds
+extracted: build/extracted/haaxo_core_merged.spice
+
+build/gds/haaxo_core.gds: $(LAYOUT)
+	$(PYTHON_EXE) layout/haaxo_core.py
+
+build/extracted/haaxo_core_merged.spice: build/gds/haaxo_core.gds $(CORE_SCHEMATIC) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/haaxo_core.toml haaxo_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/haaxo_core.spice $@
+
+picture: build/gds/haaxo_core.gds
+	$(PYTHON_EXE) layout/render.py
+
 # Whole oscillator at the typical corner, 25 MHz range
-sim: all
+sim: all extracted
 	$(SIGNOFF) sim signoff/haaxo.toml startup_tt --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL)
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all extracted
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Own tests, every configuration, then what stays open
-test: all
+test: all extracted
 	@passed=0; failed=0; start=$$(date +%s); \
 	if $(PYTHON) -m pytest -q tests; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	for config in $(CONFIGS); do \
@@ -36,14 +53,14 @@ test: all
 
 # Recorded runs outside CI
 CROSSINGS := ss_n40C_1v98 ff_085C_1v62 ff_n40C_1v98 ss_n40C_1v62_cap_low ff_085C_1v98_cap_high
-crossings: all
+crossings: all extracted
 	for corner in $(CROSSINGS); do \
 	  for bench in capacitor_cv regulator_drive squarer_drive ac_25m powerup; do \
 	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/records/$$bench.$$corner || exit 1; \
 	  done; \
 	done
 
-records: all
+records: all extracted
 	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=180
 	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=240
 	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL)

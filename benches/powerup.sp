@@ -19,7 +19,7 @@ ven EN 0 pwl(0 0 {ramp} {vdd} {disable} {vdd} {disable+2n} 0 {enable} 0 {enable+
 xbuffer_range VDD 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_1
 
 .options method=trap
-.csparam disable={disable} enable={enable} stop={stop}
+.csparam disable={disable} enable={enable} stop={stop} fs={fs}
 .tran 5n {stop} 0 5n
 .control
 save v(xi) v(xtop.xsquarer.gate) v(clock_ready)
@@ -27,9 +27,11 @@ run
 let disable_s = $&disable
 let enable_s = $&enable
 let stop_s = $&stop
+let period_s = 1/$&fs
 print disable_s
 print enable_s
 print stop_s
+print period_s
 set filetype=binary
 write powerup.raw v(xi) v(xtop.xsquarer.gate) v(clock_ready)
 .endc

@@ -130,3 +130,74 @@ amplitude at 25 MHz overshoots by 1 to 3% and then falls slowly at ss_n40C_1v62,
 by about 4% at ss_085C_1v62, after CLOCK_READY. The ripple figures of the system benches (up to
 3.5%, against 5%) are mostly this drift. Whether the loop rings after a bias step is the open
 loop_step run.
+
+A weak crystal settled under the flag
+-------------------------------------
+
+The flag rose at 0.68 and fell at 0.52 of the regulated amplitude. A crystal whose R1 has grown
+to three times its nominal value (180 ohm at 25 MHz, 450 ohm at 10 MHz) holds far less than the
+regulated amplitude, because the amplifier compresses long before the regulator cuts. With
+boost off at 25 MHz the driven bench gives abs(Rneg) = 180 ohm at 0.40 Vpp at tt and at 0.355 Vpp
+at ss_085C_1v62, and with boost on the weak crystal held 0.48 Vpp at ss_085C_1v62, under the
+0.51 Vpp flag. So CLOCK_READY never rose.
+
+The flag copy is now thirteen load units against a 2 uA sink, with the same 0.5 uA of
+hysteresis. It rises at about 0.52 and falls at about 0.39 of the regulated amplitude
+(``regulator_drive``: 0.38 and 0.28 Vpp at ss_085C_1v62, 0.26 and 0.20 Vpp at ss_n40C_1v62).
+We kept the fall above 0.2 Vpp because the squarer must still give a clean clock while
+CLOCK_READY is high: at 0.2 Vpp it gives 51.5% duty at ss_n40C_1v62 and 51.3% at ff_085C_1v98
+(``squarer_drive --at vpp_in=0.2``). Thirteen copies put more gate on the filter node, so its time
+constant grew from 1.4 us to about 2 us, still some forty times above the loop's crossover.
+
+The bias-missing sense raced a pull-up
+--------------------------------------
+
+The flag was cleared when NBIAS was missing by a 1 uA bias unit racing an always-on PMOS of
+W 0.42, L 20, which gives 0.5 uA at tt and about 1 uA at fast, cold and 1.98 V. Where the PMOS
+won, the flag was held down for good. The clear now follows the inverse of BIAS_OK, which rises
+only once the reference has been present for its delay, so there is no ratio left to hold.
+
+Extracted fingers slowed the transient benches five times
+---------------------------------------------------------
+
+Magic writes every finger as its own device. With the amplifier and the banks extracted, those
+two blocks held 442 MOS instances where the schematic has 19, and a driven amplitude run
+at tt took 806 s against 137 s. ``layout/merge_fingers.py`` merges the fingers that share their
+four nets, model, W and L into one device with ``mult`` and ``m`` equal to their count, averages
+their junction areas and perimeters so that the sums are kept, drops dummies whose four
+terminals are one net, and leaves every extracted capacitor as it is. The same run then took
+151 s and gave 0.6067 Vpp and 8.580 pF against 0.6065 Vpp and 8.583 pF from the unmerged
+netlist. The kit divides the mismatch of a device by the square root of ``mult``, so the merged
+group keeps the spread of its sum.
+
+Extraction added half a picofarad to the load
+---------------------------------------------
+
+The banks were centred on the schematic, whose load reads 7.90 pF at zero amplitude at tt. With
+the amplifier and the banks extracted, the same reading rose to 8.42 pF, and the running load at
+ss_085C_1v62 (10 MHz) reached 9.15 pF against 8.8 pF. Each pin gains about 1 pF: the p-well to
+deep n-well junction of the gate share (0.57 pF to VDD), the MIM plate wiring and the bottom
+plate's overlap (0.42 pF to VSS). The MIM units went from 19.9 to 18.3 um, which gave 7.51 pF at
+zero amplitude at ff_085C_1v98 and 8.61 pF running at ss_085C_1v62, and then to 18 um, to
+centre the window with room for the top-level wiring. The MIM pitch is kept, so the bank's
+outline and ports did not move.
+
+A middle row of the load array broke the latch-up rule
+------------------------------------------------------
+
+With the n-tap only in the ring round the load array, the middle row sat more than 15 um from a
+tap and Magic flagged LU.3. Each row above the first now has an n-tap strip under its source
+rail.
+
+XO coupled onto PBIAS along the load rows
+-----------------------------------------
+
+The gate tracks of the load units first ran beside the XO track, and the extraction gave about
+65 fF from XO onto PBIAS, which would carry the oscillation into every unit's gate. A VDD track
+now runs between XO and the bias tracks, and what is left is 26 fF from the unit straps.
+
+Detector gate coupled onto its drain
+------------------------------------
+
+The detector's gate and drain tracks ran side by side, with 9.5 fF between them, which feeds the
+carrier into the averaging node. The reference track now runs between them, for 4.4 fF.
