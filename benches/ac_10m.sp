@@ -23,10 +23,12 @@ rref ibias 0 10meg
 
 xcore xi xo ibias en range boost0 boost1 boost2 boost3 boost4 boost5 boost6 boost7 bias_ok amp_ok
 + vdd 0 haaxo_core
+* The squarer stays a schematic outside the drawn core
+.include ../spice/haaxo_squarer.spice
 xsquarer xi en clk vdd 0 haaxo_squarer
 cclk clk 0 100f
 
-* Estimated wire
+* Estimated pin wiring to the pads, outside the core
 cwire_xi xi 0 50f
 cwire_xo xo 0 50f
 
