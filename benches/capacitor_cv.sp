@@ -15,8 +15,9 @@ cclk clk 0 100f
 cwire_xi xi 0 50f
 cwire_xo xo 0 50f
 
-* Banks alone, each pin driven from its own source
+* Banks alone from their schematic, each pin driven from its own source
 * The MIM units return to VSS and the gates to VDD, so the current in vbank_vss gives the MIM share.
+.include ../spice/haaxo_capacitors.spice
 xbanks c3 c2 bank_vdd bank_vss haaxo_capacitors
 vbank_vdd bank_vdd 0 {vdd}
 vbank_vss bank_vss 0 0
