@@ -39,7 +39,26 @@ unit:
 signoff: all extracted
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# Own tests, every configuration, then what stays open
+# Minutes of each bench's runs under build/signoff/CONFIG. signoff keeps no run time of its own, so
+# a run counts from its .cmd files, written as it starts, to its newest file. With one ngspice
+# thread a run and no more runs than cores, that is its CPU time.
+define RUN_MINUTES
+import collections, pathlib, sys
+total = collections.defaultdict(list)
+for stem in sys.argv[1:]:
+    out = pathlib.Path("build/signoff", stem)
+    for run in {command.parent for command in out.glob("**/*.log.cmd")}:
+        start = min(one.stat().st_mtime for one in run.glob("*.log.cmd"))
+        end = max(one.stat().st_mtime for one in run.iterdir() if one.is_file())
+        total[f"{stem}:{run.parent.relative_to(out)}"].append((end - start) / 60)
+print(f"{'Bench':<40} {'runs':>5} {'minutes':>8} {'longest':>8}")
+for bench, minutes in sorted(total.items()):
+    print(f"{bench:<40} {len(minutes):>5} {sum(minutes):>8.1f} {max(minutes):>8.1f}")
+print(f"{'Total':<40} {sum(map(len, total.values())):>5} {sum(map(sum, total.values())):>8.1f}")
+endef
+export RUN_MINUTES
+
+# Own tests, every configuration, then what stays open and what each bench cost
 test: all extracted
 	@passed=0; failed=0; start=$$(date +%s); \
 	if $(PYTHON) -m pytest -q tests; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
@@ -47,6 +66,7 @@ test: all extracted
 	  if $(SIGNOFF) run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	$(PYTHON) -c "$$RUN_MINUTES" $(basename $(notdir $(CONFIGS))); \
 	echo "Wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "$$passed passed, $$failed failed"; \
 	test $$failed -eq 0

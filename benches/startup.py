@@ -2,8 +2,8 @@
 
 Two decks run in $SIGNOFF_DIR. The first reads |Rneg| with boost on at the enabled operating point
 by AC. The second enables the oscillator, lets the bias settle, closes the crystal's motional arm and
-kicks it to about 1 uV at the gate, and runs until CLOCK_READY. Icarus runs once a process, so the
-AC analysis cannot share the transient's deck.
+kicks it to 1 uV at the gate, and runs until CLOCK_READY. Icarus runs once a process, so the AC
+analysis cannot share the transient's deck.
 """
 
 import math
@@ -19,11 +19,17 @@ CRYSTAL = {"fs": 25e6, "c1": 5e-15, "r1": 60.0, "c0": 3e-12}
 ENABLE_S = 1e-6
 CONNECT_S = 60e-6
 KICK_S = 0.4e-6
-KICK_V = 1.0e-4
+KICK_V = 4.77e-4
 STOP_S = 2.1e-3
-STEP_S = 1.0e-9
 BAND_V = 0.005
 EFOLDS = 5
+
+# Trapezoidal integration slows an envelope's growth by cos^2(w h / 2): 0.6% at T/40, 2.4% at T/20.
+# The kick and the e-folds that are checked against AC are taken near T/40, the bias settling before
+# them and the growth after them at T/20, where only the time to CLOCK_READY is read.
+COARSE_S = 2.0e-9
+FINE_MULTIPLE = 5
+FINE_LONGEST_S = 1.25e-9
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                          "sky130_fd_sc_hd.spice")
@@ -75,11 +81,24 @@ ven_in EN_IN 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
 xbuffer_en EN_IN 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 vconnect CONNECT 0 pwl(0 0 {connect} 0 {connect_end} 1)
 bkick KICK 0 v={kick}*sin(2*pi*{fs}*(time-{connect}))*u(time-{connect})*u({kick_end}-time)
+* Two sines in quadrature, switched onto bare capacitors, hold the error control near T/40 from
+* the kick to fine_end
+vfine_sine FINE_SINE 0 sin(0 1 {fine_hz})
+vfine_cosine FINE_COSINE 0 sin(0 1 {fine_hz} 0 0 90)
+vwindow WINDOW 0 pwl(0 0 {connect} 0 {connect_end} 1 {fine_end} 1 {fine_off} 0)
+sfine_sine FINE_SINE FINE_SINE_LOAD WINDOW 0 window_switch
+sfine_cosine FINE_COSINE FINE_COSINE_LOAD WINDOW 0 window_switch
+cfine_sine FINE_SINE_LOAD 0 1p
+cfine_cosine FINE_COSINE_LOAD 0 1p
+.model window_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 * Device bypass freezes microvolt signals riding on 0.6 V.
 .options method=trap bypass=0
 .tran {step} {stop} 0 {step}
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit, which doubles the steps on every clock edge.
+* ngspice's own default of 7 is restored.
+set xtrtol=7
 save v(xi) v(xo) v(xtop.xsquarer.gate) v(clock_ready)
 stop when v(clock_ready) > {half}
 run
@@ -119,10 +138,18 @@ def kit_cell(name):
     return text[start:end + len(".ends")]
 
 
+def ac_time_constant(rneg_boost_ohm):
+    """Envelope time constant 2 L1 / (|Rneg| - R1) from the boost-on AC figure."""
+    fs, r1, c1 = CRYSTAL["fs"], CRYSTAL["r1"], CRYSTAL["c1"]
+    if rneg_boost_ohm <= r1:
+        raise MeasureError(f"|Rneg| with boost on is {rneg_boost_ohm:.4g} ohm, not above R1")
+    return 2 / ((2 * math.pi * fs) ** 2 * c1) / (rneg_boost_ohm - r1)
+
+
 def figures(columns, rneg_boost_ohm, vdd):
     time = next(iter(columns.values()))
-    fs, r1, c1 = CRYSTAL["fs"], CRYSTAL["r1"], CRYSTAL["c1"]
-    l1 = 1 / ((2 * math.pi * fs) ** 2 * c1)
+    fs = CRYSTAL["fs"]
+    expected = ac_time_constant(rneg_boost_ohm)
 
     settled = max(settle(time, column(columns, node), ENABLE_S, CONNECT_S, BAND_V)
                   for node in ("v(xi)", "v(xtop.xsquarer.gate)"))
@@ -143,11 +170,13 @@ def figures(columns, rneg_boost_ohm, vdd):
         wanted.append((moment, amplitude))
     if len(wanted) < 10 or len(wanted) == len(periods):
         raise MeasureError(f"{len(wanted)} of {len(periods)} periods lie in the first {EFOLDS} e-folds")
+    end = wanted[-1][0] + 0.5 / fs
+    longest = max(later - earlier for earlier, later in zip(time, time[1:]) if CONNECT_S <= earlier < end)
+    if longest > FINE_LONGEST_S:
+        raise MeasureError(f"a step of {longest * 1e9:.3g} ns lies in the first {EFOLDS} e-folds, over "
+                           f"{FINE_LONGEST_S * 1e9:g} ns")
     tau = growth([moment for moment, _ in wanted], [amplitude for _, amplitude in wanted])
     gate = fundamental(time, column(columns, "v(xi)"), fs, CONNECT_S + KICK_S, CONNECT_S + KICK_S + 1 / fs)
-    if rneg_boost_ohm <= r1:
-        raise MeasureError(f"|Rneg| with boost on is {rneg_boost_ohm:.4g} ohm, not above R1")
-    expected = 2 * l1 / (rneg_boost_ohm - r1)
     return {
         "ready_ms": 1e3 * (settled + ready[0] - CONNECT_S),
         "settle_us": 1e6 * settled,
@@ -177,10 +206,13 @@ def main(arguments):
     rneg_boost_ohm = logged["rneg_boost_ohm"]
     if "enabled_ua" not in logged:
         raise MeasureError(f"no enabled_ua in {ac_log}")
+    # The fine steps reach a margin past the e-folds that are checked
+    fine_end = CONNECT_S + KICK_S + (EFOLDS + 1.5) * ac_time_constant(rneg_boost_ohm)
     simulate(folder, "startup", TRAN_DECK.format(
         common=common, l1=1 / ((2 * math.pi * fs) ** 2 * CRYSTAL["c1"]), enable=ENABLE_S,
         enable_end=ENABLE_S + 2e-9, connect=CONNECT_S, connect_end=CONNECT_S + 1e-9, kick=KICK_V,
-        kick_end=CONNECT_S + KICK_S, step=STEP_S, stop=STOP_S, half=vdd / 2, **values))
+        kick_end=CONNECT_S + KICK_S, fine_hz=FINE_MULTIPLE * fs, fine_end=fine_end, fine_off=fine_end + 1e-9,
+        step=COARSE_S, stop=STOP_S, half=vdd / 2, **values))
     result = figures(read_raw(os.path.join(folder, "startup.raw")), rneg_boost_ohm, vdd)
     result["enabled_ua"] = logged["enabled_ua"]
     print_figures(result)

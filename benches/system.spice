@@ -28,17 +28,33 @@ xbuffer_range RANGE_IN 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_1
 vconnect CONNECT 0 {connect}
 bkick KICK 0 v={kick}*(temper+273.15)/300.15*sin(2*pi*{fs}*time)*u(time-{kick_start})*u({kick_end}-time)
 
-* Trapezoidal integration lowers the frequency by (w h)^2/12, so the steps must be T/250 or less
-* once data is kept. A sine at 44 times the crystal's frequency into a bare capacitor holds the
-* error control there; before tfine the run takes the coarse step. system.py checks the steps.
-vfine FINE 0 sin(0 1 {44*fs} {tfine})
-cfine FINE 0 1p
+* Time since CLOCK_READY rose, at 1 V a microsecond. A deck can end its run on it.
+csince SINCE 0 1u
+rsince SINCE 0 1T
+bsince 0 SINCE i=u(v(CLOCK_READY)-{vdd/2})
+
+* Trapezoidal integration lowers the frequency by (w h)^2/12, so the frequency is read at T/250
+* or less, over the first tfine after CLOCK_READY. Two sines in quadrature at 40 times the
+* crystal's frequency, switched onto bare capacitors for that stretch, hold the error control near
+* T/320 with no step over T/280; the rest of the run takes the coarse step. Voltage sources are
+* used because a behavioural source's capacitor does not bind the step. system.py checks the steps.
+vfine_sine FINE_SINE 0 sin(0 1 {40*fs})
+vfine_cosine FINE_COSINE 0 sin(0 1 {40*fs} 0 0 90)
+bwindow WINDOW 0 v=u(v(SINCE)-1e-3)*u({tfine*1e6}-v(SINCE))
+sfine_sine FINE_SINE FINE_SINE_LOAD WINDOW 0 window_switch
+sfine_cosine FINE_COSINE FINE_COSINE_LOAD WINDOW 0 window_switch
+cfine_sine FINE_SINE_LOAD 0 1p
+cfine_cosine FINE_COSINE_LOAD 0 1p
+.model window_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .options method=trap
 .csparam fs={fs} c1={c1} c0={c0}
 .tran {coarse} {tstop} {tstart} {coarse}
 .control
-save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply)
+* XSPICE lowers trtol to 1 for the whole circuit, which doubles the steps on every clock edge.
+* ngspice's own default of 7 is restored.
+set xtrtol=7
+save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply) v(since)
 run
 let crystal_hz = $&fs * (1 + $&c1 / (2 * ($&c0 + 8e-12)))
 print crystal_hz
