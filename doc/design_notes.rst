@@ -201,3 +201,13 @@ Detector gate coupled onto its drain
 
 The detector's gate and drain tracks ran side by side, with 9.5 fF between them, which feeds the
 carrier into the averaging node. The reference track now runs between them, for 4.4 fF.
+
+Driven bench found no bracket at the hot slow corner
+----------------------------------------------------
+
+The driven amplitude bench now runs a coarse staircase, then fine steps 0.02 Vpp apart around
+the crossing. On the extracted core at ss_085C_1v62 every coarse level stayed under the
+regulated amplitude, so no two bracketed R1, no fine pass ran and the rows that read the bench got
+no figure there. The coarse drive must reach further at that corner. Its loop levels, which give
+the phase margin, also end before abs(Rneg) settles (a time constant of 120 to 160 us at tt and
+ss_n40C_1v62), so the margin is read only at ff_085C_1v98. Both stay open.

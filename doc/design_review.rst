@@ -135,3 +135,92 @@ Second review
        which costs about 20 degrees of margin. A bias-step run over two loop periods, in both ranges, is not built
        yet.
      - ``signoff/pending`` (loop_step).
+
+Review of the first whole circuit
+---------------------------------
+
+The circuit as built was read at its first landing: the netlists, the driven benches' steps and
+a CI run on the schematic, with every transistor row met at the four corners. Figures below are
+from the CI run named in ``README.md`` unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - ``make test`` took 45 to 71 minutes on 8 cores, about 370 CPU-minutes, because the system
+       runs kept a step of T/250 for thousands of cycles. ``startup_tt`` started from 0.21 uV,
+       not 1 uV.
+     - Serious
+     - The system benches keep the coarse step until CLOCK_READY and take T/250 only for the
+       150 cycles that the frequency needs, then stop 50 us after CLOCK_READY. XSPICE's trtol is
+       set back to ngspice's own 7. The start-up run kicks the arm to 1 uV at the gate. The
+       extracted core's parallel fingers are merged, which keeps its runs near the schematic's
+       cost.
+     - The CPU-minutes that ``make test`` prints for each bench and in total. The CI run on
+       commit 2b33a21 took 235 CPU-minutes and 50 minutes, with other runs sharing the cores,
+       and ``startup_tt`` took 27.7 minutes and starts from 4.97 uV. Still open and listed
+       (ci_budget, startup_from_1uv).
+   * - R10
+     - The driven steps straddled a cliff in abs(Rneg) 0.126 Vpp apart, so the straight line
+       between them decided ``vpp_v`` to about 10%.
+     - Serious
+     - A coarse pass finds the bracket and a second pass in the same deck steps across it at
+       0.02 Vpp or less. ``amplitude.py`` fails when no two fine steps that close bracket R1.
+       The system benches print the closed-loop amplitude beside it.
+     - Rows vpp_10m, vpp_25m and their mismatch rows. At ss_085C_1v62 the coarse steps stay
+       under the regulated amplitude, so no figure is made there; listed. The closed-loop
+       amplitudes are in ``README.md``.
+   * - R11
+     - The running load read 8.65 pF at ss_085C_1v62 before extraction, and the extraction adds
+       about 1 pF to each pin.
+     - Serious
+     - The MIM units went from 19.9 to 18 um, centred on the extracted figures.
+     - Rows cload_10m and cload_25m (7.44 to 8.13 pF) and cload_run_10m and cload_run_25m
+       (7.65 to 8.45 pF where the driven bench gives a figure) on the extracted core. The
+       crossings in ``doc/records.rst``.
+   * - R12
+     - A crystal of three times the nominal R1 settled under the flag (0.48 against 0.51 Vpp at
+       ss_085C_1v62), so CLOCK_READY never rose.
+     - Serious
+     - The flag rises at about 0.52 and falls at about 0.39 of the regulated amplitude.
+     - Weak-crystal runs at the four corners in both ranges, in ``doc/records.rst``: CLOCK_READY
+       rises once and stays, boost stays off, duty 50.7 to 52.4%.
+   * - R13
+     - No run showed the amplitude loop's stability.
+     - Serious
+     - The driven bench gives the slope of abs(Rneg) at R1 and the circuit's own response to a
+       step between two long levels around R1, and prints the phase margin of the loop
+       w_c H(s)/s with w_c = A0 S / (2 L1).
+     - Rows loop_margin_10m and loop_margin_25m (at least 60 degrees): 87.3 and 86.8 degrees at
+       ff_085C_1v98, no figure at the other corners because the levels are too short to settle;
+       listed. The closed-loop bias-step run is not made yet and is listed (loop_step).
+   * - R14
+     - Mismatch could lift the flag to the regulated amplitude, or move the squarer's duty, and
+       no run covered either.
+     - Serious
+     - None needed in the circuit.
+     - Rows flag_ratio_mismatch (at most 0.8) and duty_mismatch (45 to 55%), 16 samples each.
+   * - R15
+     - ``haaxo_regulator`` held an ideal 10 fF wire estimate, which LVS refuses.
+     - Minor
+     - The estimate left the block. The extraction now gives the wiring. The pins' 50 fF estimates
+       to the pads stay in the decks, marked as outside the core.
+     - LVS of the core (``signoff/haaxo_core.toml``).
+   * - R16
+     - Not every block had run at the crossings of the specification's ranges.
+     - Serious
+     - The power-up bench now averages each node over the crystal's period, because an
+       oscillation starting up at ss_n40C_1v98 read as a bias still moving.
+     - ``make crossings``, recorded in ``doc/records.rst``.
+   * - R17
+     - A 1 uA sense unit raced an always-on PMOS of 0.5 to 1 uA to clear the flag without bias.
+     - Serious
+     - The clear follows the inverse of BIAS_OK, so no ratio is left.
+     - ``regulator_drive`` at ff_n40C_1v98 in ``doc/records.rst`` and row flag_ratio_mismatch,
+       where the flag must rise in every sample.
