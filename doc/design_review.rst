@@ -163,7 +163,7 @@ from the CI run named in ``README.md`` unless a record is named.
        extracted core's parallel fingers are merged, which keeps its runs near the schematic's
        cost.
      - The CPU-minutes that ``make test`` prints for each bench and in total. The CI run on
-       commit 2b33a21 took 235 CPU-minutes and 50 minutes, with other runs sharing the cores,
+       commit 51720be took 235 CPU-minutes and 50 minutes, with other runs sharing the cores,
        and ``startup_tt`` took 27.7 minutes and starts from 4.97 uV. Still open and listed
        (ci_budget, startup_from_1uv).
    * - R10
