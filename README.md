@@ -24,7 +24,7 @@ XI-| PMOS load |   | filter, flag      |            | boost step-down  |
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 51720be on 2026-12-24, which ran `signoff run` on `signoff/haaxo.toml` and `signoff/haaxo_core.toml`. The core was drawn, and every row was simulated on its extraction (capacitance only, with the parallel fingers merged by `layout/merge_fingers.py`); the squarer and the logic's interface cells are schematics. `signoff/haaxo_core.toml` ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, LVS matched, `core_rneg_25m` met at every corner and the planted layout fault caught. `signoff/haaxo.toml` ended SIGNOFF FAIL in that run, because the rows marked open below were not yet listed; they are now listed in `signoff/pending`, and the commit after 51720be changes only that list, the documents and this file. "Worst" is the figure nearest its limit over the four corners (tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_085C_1v98).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 51720be on 2026-12-24, which ran `signoff run` on `signoff/haaxo.toml` and `signoff/haaxo_core.toml`. The core was drawn, and every row was simulated on its extraction (capacitance only, with the parallel fingers merged by `layout/merge_fingers.py`); the squarer and the logic's interface cells are schematics. `signoff/haaxo_core.toml` ended SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, LVS matched, `core_rneg_25m` met at every corner and the planted layout fault caught. `signoff/haaxo.toml` ended SIGNOFF FAIL in that run, because the rows marked open below were not yet listed; they are now listed in `signoff/pending`, and the commits after 51720be change only that list, the documents and this file. "Worst" is the figure nearest its limit over the four corners (tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_085C_1v98).
 
 | Row | Bench | Limit | tt_027C_1v80 | Worst | Worst at |
 |---|---|---|---|---|---|
