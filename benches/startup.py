@@ -19,7 +19,9 @@ CRYSTAL = {"fs": 25e6, "c1": 5e-15, "r1": 60.0, "c0": 3e-12}
 ENABLE_S = 1e-6
 CONNECT_S = 60e-6
 KICK_S = 0.4e-6
-KICK_V = 4.77e-4
+# Closing the arm onto what is left of the bias settling across the pins rings the crystal by about
+# 1.4 uV at tt on its own. The kick is set against that ring for 1 uV at the gate at tt.
+KICK_V = 1.76e-4
 STOP_S = 2.1e-3
 BAND_V = 0.005
 EFOLDS = 5

@@ -211,3 +211,20 @@ regulated amplitude, so no two bracketed R1, no fine pass ran and the rows that 
 no figure there. The coarse drive must reach further at that corner. Its loop levels, which give
 the phase margin, also end before abs(Rneg) settles (a time constant of 120 to 160 us at tt and
 ss_n40C_1v62), so the margin is read only at ff_085C_1v98. Both stay open.
+
+The self-bias resistor kept the driven levels from settling
+------------------------------------------------------------
+
+The gate's DC level follows XO through the self-bias resistor and C2. In large swing the
+amplifier's averaged gain is low, so that level settles with about R times C2: 30 us with the
+first 2 Mohm, longer than any driven level, which is why abs(Rneg) drifted through each level.
+We cut the resistor to 250 kohm (ten segments of 26.75 um), about 4 us. It adds about 2.5 ohm of
+loss across the crystal at 25 MHz and 16 ohm at 10 MHz.
+
+Tap contacts off the grid
+-------------------------
+
+With the shorter resistor the core's outline moved, and KLayout and Magic flagged thousands of
+licon, mcon and via cuts 1 nm under size. The cut rows were centred in their shape, which can
+land on half a database unit, and the two edges then rounded apart. The slack is now split on
+the 5 nm grid.

@@ -38,7 +38,7 @@ TRUNK_X = {"PBIAS": 4.0, "PRANGE": 5.5}
 GATE_STUB_X, DRAIN_STUB_X = 1.0, 4.75
 
 # self-bias resistor
-RES_L = 214
+RES_L = 26.75
 RES_SEGMENTS = 10
 RES_X, RES_Y, RES_PITCH = 12.0, 2.55, 1.0
 
@@ -152,14 +152,15 @@ def draw_load_array(layout, cell, ports):
     return inner
 
 
-def draw_resistor(layout, cell):
+def draw_resistor(layout, cell, right):
     segment, segment_pins = d.resistor(layout, RES_L, name="haaxo_bias_segment")
     pads = []
     for index in range(RES_SEGMENTS + 2):
         pins = d.place(cell, segment, segment_pins, RES_X, RES_Y + index * RES_PITCH, rotate=270)
         pads.append((pins["A"][0], pins["B"][0]))
     head = d.RES_HEAD
-    inner = (RES_X - head - 1.2, 1.0, RES_X + RES_L + head + 1.2,
+    # The ring runs the cell's width, as the VSS tap row that the transconductor's ring stands on.
+    inner = (RES_X - head - 1.2, 1.0, max(RES_X + RES_L + head + 1.2, right),
              RES_Y + (RES_SEGMENTS + 1) * RES_PITCH + 1.2)
     ring, ring_pins = d.guard_ring(layout, "p", inner[2] - inner[0], inner[3] - inner[1],
                                    width=1.0, name="haaxo_bias_ring")
@@ -195,7 +196,7 @@ def draw(layout):
     cell = layout.create_cell("haaxo_amplifier")
     ports = {}
     array_inner = draw_load_array(layout, cell, ports)
-    res_inner, xo_pad, xi_pad = draw_resistor(layout, cell)
+    res_inner, xo_pad, xi_pad = draw_resistor(layout, cell, array_inner[2] + 5.0)
 
     xo_x = ARRAY_X + 7 * SLOT_PITCH + DRAIN_STUB_X
     gm_x, gm_width, gm = draw_transconductor(layout, cell, xo_x)

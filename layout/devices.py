@@ -1,5 +1,6 @@
 """Drawn primitives for the Haaxo core (sky130A, klayout.db, coordinates in um)."""
 
+import math
 import klayout.db as db
 
 LAYERS = {
@@ -97,7 +98,9 @@ def cut_row(start, stop, size, space, margin):
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    first = start + margin + (span - used) / 2
+    # Centring can land on half a database unit, and the two edges then round apart to a
+    # cut 1 nm under size; the slack is split on the 5 nm grid instead.
+    first = start + margin + 0.005 * math.floor((span - used) / 2 / 0.005 + 1e-6)
     return [first + i * (size + space) for i in range(count)]
 
 
