@@ -64,3 +64,53 @@ def test_settling_still_read_through_the_average():
 def test_bad_period_fails():
     with pytest.raises(MeasureError, match="period"):
         powerup.period_average([0.0, 1e-9], [0.0, 0.0], 0.0)
+
+
+def settling(time_constants, stop=300e-6, step=0.2e-6):
+    """Power-up records whose nodes settle exponentially with the given time constants."""
+    (supply_xi, supply_gate), (enable_xi, enable_gate) = time_constants
+    columns = {name: [] for name in ("time", "v(xi)", "v(xtop.xsquarer.gate)", "v(clock_ready)")}
+    for index in range(int(stop / step) + 1):
+        moment = index * step
+        if moment <= 150e-6:
+            xi = 0.6 * (1 - math.exp(-moment / supply_xi))
+            gate = 0.6 * (1 - math.exp(-moment / supply_gate))
+        elif moment < 200e-6:
+            xi = gate = 0.0
+        else:
+            xi = 0.6 * (1 - math.exp(-(moment - 200e-6) / enable_xi))
+            gate = 0.6 * (1 - math.exp(-(moment - 200e-6) / enable_gate))
+        columns["time"].append(moment)
+        columns["v(xi)"].append(xi)
+        columns["v(xtop.xsquarer.gate)"].append(gate)
+        columns["v(clock_ready)"].append(0.0)
+    return columns
+
+
+@pytest.mark.parametrize("constants, slowest", [
+    (((2e-6, 1e-6), (4e-6, 1e-6)), 4e-6),
+    (((4e-6, 1e-6), (2e-6, 1e-6)), 4e-6),
+    (((1e-6, 5e-6), (1e-6, 2e-6)), 5e-6),
+])
+def test_powerup_takes_the_slowest_node(constants, slowest):
+    result = powerup.figures(settling(constants), PHASES)
+    # A node comes within 5 mV of 0.6 V once 0.6 exp(-t / tau) = 5 mV.
+    assert result["settle_us"] == pytest.approx(1e6 * slowest * math.log(0.6 / 0.005), abs=0.3)
+
+
+def test_powerup_reports_clock_ready():
+    columns = settling(((2e-6, 1e-6), (2e-6, 1e-6)))
+    columns["v(clock_ready)"][100] = 1.8
+    assert powerup.figures(columns, PHASES)["ready_max_v"] == pytest.approx(1.8)
+
+
+def test_powerup_unsettled_node_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        powerup.figures(settling(((2e-6, 1e-6), (60e-6, 1e-6))), PHASES)
+
+
+def test_powerup_needs_the_squarer_node():
+    columns = settling(((2e-6, 1e-6), (2e-6, 1e-6)))
+    del columns["v(xtop.xsquarer.gate)"]
+    with pytest.raises(MeasureError, match="no vector"):
+        powerup.figures(columns, PHASES)

@@ -1,0 +1,124 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import system  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+
+def running(frequency, ready_at, duty=0.45, vdd=1.8, supply=-100e-6, points=300, cycles=200, ripple=0.0):
+    omega = 2 * math.pi * frequency
+    period = 1 / frequency
+    columns = {name: [] for name in ("time", "v(clk)", "v(xi)", "v(xo)", "v(clock_ready)", "i(vsupply)")}
+    for index in range(cycles * points):
+        moment = index * period / points
+        phase = (moment % period) / period
+        edge = 0.01
+        if phase < edge:
+            level = phase / edge
+        elif phase < duty:
+            level = 1.0
+        elif phase < duty + edge:
+            level = 1 - (phase - duty) / edge
+        else:
+            level = 0.0
+        columns["time"].append(moment)
+        columns["v(clk)"].append(vdd * level)
+        scale = 1 + ripple / 2 * math.sin(2 * math.pi * moment / (40 * period))
+        columns["v(xi)"].append(0.55 + 0.3 * scale * math.sin(omega * moment))
+        columns["v(xo)"].append(0.55 - 0.3 * math.sin(omega * moment))
+        columns["v(clock_ready)"].append(vdd if moment > ready_at else 0.0)
+        columns["i(vsupply)"].append(supply)
+    return columns
+
+
+def test_system_figures():
+    result = system.figures(running(25e6, 1e-6, ripple=0.04), 1.8, 25e6 * (1 + 100e-6))
+    assert result["duty_pct"] == pytest.approx(45.0, abs=0.1)
+    assert result["freq_error_ppm"] == pytest.approx(-100.0, abs=0.5)
+    assert result["power_uw"] == pytest.approx(180.0, rel=1e-6)
+    assert result["ripple_pct"] == pytest.approx(4.0, abs=0.3)
+    assert result["vpp_v"] == pytest.approx(0.6, rel=0.02)
+    assert result["ready_us"] == pytest.approx(1.0, abs=0.01)
+    assert result["ready_drops"] == 0
+
+
+def test_system_counts_from_clock_ready_only():
+    columns = running(25e6, 4e-6, cycles=300)
+    for index, moment in enumerate(columns["time"]):
+        if moment < 4e-6:
+            columns["v(clk)"][index] = 0.9
+    assert system.figures(columns, 1.8, 25e6)["duty_pct"] == pytest.approx(45.0, abs=0.1)
+
+
+def test_system_without_clock_ready_fails():
+    with pytest.raises(MeasureError, match="never rose"):
+        system.figures(running(25e6, 1.0), 1.8, 25e6)
+
+
+def test_system_ready_before_the_data_fails():
+    with pytest.raises(MeasureError, match="already high"):
+        system.figures(running(25e6, -1.0), 1.8, 25e6)
+
+
+def test_system_refuses_coarse_steps():
+    with pytest.raises(MeasureError, match="T/250"):
+        system.figures(running(25e6, 1e-6, points=200), 1.8, 25e6)
+
+
+def trapezoid(phase, duty=0.45, edge=0.01):
+    """A clock of unit swing whose edges are centred on phase 0 and on the duty."""
+    if phase < edge / 2:
+        return 0.5 + phase / edge
+    if phase < duty - edge / 2:
+        return 1.0
+    if phase < duty + edge / 2:
+        return 0.5 - (phase - duty) / edge
+    if phase < 1 - edge / 2:
+        return 0.0
+    return (phase - 1 + edge / 2) / edge
+
+
+def stretched(segments, vdd=1.8, ready_at=1e-6):
+    """A clock and gate sine made of (cycles, points a cycle, frequency) segments; CLOCK_READY rises at ready_at."""
+    columns = {name: [] for name in ("time", "v(clk)", "v(xi)", "v(xo)", "v(clock_ready)", "i(vsupply)")}
+    moment, phase = 0.0, 0.0
+    for cycles, points, frequency in segments:
+        for _ in range(cycles * points):
+            columns["time"].append(moment)
+            columns["v(clk)"].append(vdd * trapezoid(phase))
+            columns["v(xi)"].append(0.55 + 0.3 * math.sin(2 * math.pi * phase))
+            columns["v(xo)"].append(0.55 - 0.3 * math.sin(2 * math.pi * phase))
+            columns["v(clock_ready)"].append(vdd if moment >= ready_at else 0.0)
+            columns["i(vsupply)"].append(-100e-6)
+            moment += 1 / (frequency * points)
+            phase = (phase + 1 / points) % 1.0
+    return columns
+
+
+def test_system_reads_the_frequency_from_the_fine_stretch_only():
+    columns = stretched([(25, 50, 25e6), (150, 300, 25e6 * (1 + 50e-6)), (100, 50, 25e6 * (1 + 500e-6))])
+    result = system.figures(columns, 1.8, 25e6)
+    assert result["freq_error_ppm"] == pytest.approx(50.0, abs=0.5)
+    assert result["duty_pct"] == pytest.approx(45.0, abs=0.2)
+
+
+def test_system_fine_stretch_may_start_a_step_late():
+    columns = stretched([(25, 50, 25e6), (1, 50, 25e6), (150, 300, 25e6), (50, 50, 25e6)])
+    assert system.figures(columns, 1.8, 25e6)["freq_error_ppm"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_system_fine_stretch_starting_late_fails():
+    columns = stretched([(25, 50, 25e6), (3, 50, 25e6), (150, 300, 25e6), (50, 50, 25e6)])
+    with pytest.raises(MeasureError, match="within two periods"):
+        system.figures(columns, 1.8, 25e6)
+
+
+def test_system_short_fine_stretch_fails():
+    columns = stretched([(25, 50, 25e6), (100, 300, 25e6), (100, 50, 25e6)])
+    with pytest.raises(MeasureError, match="under 121 cycles"):
+        system.figures(columns, 1.8, 25e6)
