@@ -75,8 +75,8 @@ test: all extracted
 CROSSINGS := ss_n40C_1v98 ff_085C_1v62 ff_n40C_1v98 ss_n40C_1v62_cap_low ff_085C_1v98_cap_high
 crossings: all extracted
 	for corner in $(CROSSINGS); do \
-	  for bench in capacitor_cv regulator_drive squarer_drive ac_25m ac_10m powerup; do \
-	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 --out build/records/$$bench.$$corner || exit 1; \
+	  for bench in capacitor_cv regulator_drive squarer_drive ac_25m ac_10m amplitude_25m amplitude_10m powerup; do \
+	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 -j 1 --out build/records/$$bench.$$corner || exit 1; \
 	  done; \
 	done
 

@@ -34,6 +34,12 @@ def period_average(time, values, period):
     return averaged
 
 
+def data_end(columns, stop):
+    """The stop time, or the last sample where ngspice ends the data a rounding short of it."""
+    last = next(iter(columns.values()))[-1]
+    return last if 0 < stop - last <= 1e-9 * stop else stop
+
+
 def figures(columns, phases, period=None):
     """phases: (name, start, end) for each case, the start being the supply or enable edge.
 
@@ -66,7 +72,7 @@ def main(arguments):
     if missing:
         raise MeasureError(f"the deck printed no {', '.join(missing)}")
     columns = read_raw(os.path.join(folder, arguments[0]))
-    phases = [("supply", 0.0, logged["disable_s"]), ("enable", logged["enable_s"], logged["stop_s"])]
+    phases = [("supply", 0.0, logged["disable_s"]), ("enable", logged["enable_s"], data_end(columns, logged["stop_s"]))]
     print_figures(figures(columns, phases, logged["period_s"]))
 
 

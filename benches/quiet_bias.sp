@@ -1,7 +1,7 @@
 Haaxo whole oscillator with IBIAS open, 25 MHz range
 .param fs=25e6 c1=5f r1=60 c0=3p range=1 ibias=0 rsource=1e12 connect=1
-.param kick=0 kick_start=2u kick_end=12u
+.param kick=0 kick_start=2u
 * Data from the start at the coarse step: no frequency is read here
-.param step=0.8n coarse=0.8n tstart=0 tfine=1 tstop=135u
+.param step=0.8n coarse=0.8n tstart=0 tfine=1 tail=1e6 window=0 tstop=135u
 .include system.spice
 .end

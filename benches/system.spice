@@ -22,16 +22,19 @@ xbuffer_en EN_IN 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 vrange_in RANGE_IN 0 {vdd*range}
 xbuffer_range RANGE_IN 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_1
 
-* Motional EMF at resonance between kick_start and kick_end, after the bias has settled. It
-* grows with absolute temperature as the flag amplitude does, so that the crystal starts just
-* under the flag at every corner.
+* Motional EMF pulse of half a period once the bias has settled. It sets the motional current
+* whatever the integration step does to the resonance, where a burst at fs misses a crystal that a
+* coarse trapezoidal step has pulled by thousands of ppm. It grows with absolute temperature as the
+* flag amplitude does, so that the crystal starts just under the flag at every corner.
 vconnect CONNECT 0 {connect}
-bkick KICK 0 v={kick}*(temper+273.15)/300.15*sin(2*pi*{fs}*time)*u(time-{kick_start})*u({kick_end}-time)
+vkick_pulse KICK_PULSE 0 pulse(0 1 {kick_start} {0.05/fs} {0.05/fs} {0.45/fs} 1)
+bkick KICK 0 v={kick}*(temper+273.15)/300.15*v(KICK_PULSE)
 
 * Time since CLOCK_READY rose, at 1 V a microsecond. A deck can end its run on it.
 csince SINCE 0 1u
 rsince SINCE 0 1T
 bsince 0 SINCE i=u(v(CLOCK_READY)-{vdd/2})
+bdone DONE 0 v=u(v(SINCE)-{tail})
 
 * Trapezoidal integration lowers the frequency by (w h)^2/12, so the frequency is read at T/250
 * or less, over the first tfine after CLOCK_READY. Two sines in quadrature at 40 times the
@@ -48,16 +51,19 @@ cfine_cosine FINE_COSINE_LOAD 0 1p
 .model window_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .options method=trap
-.csparam fs={fs} c1={c1} c0={c0}
+.csparam fs={fs} c1={c1} c0={c0} window={window}
 .tran {coarse} {tstop} {tstart} {coarse}
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which doubles the steps on every clock edge.
 * ngspice's own default of 7 is restored.
 set xtrtol=7
-save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply) v(since)
+save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply) v(since) v(done) v(xtop.bias_ok) v(xtop.xcore.cut)
+stop when v(done) > 0.5
 run
+rusage all
 let crystal_hz = $&fs * (1 + $&c1 / (2 * ($&c0 + 8e-12)))
-print crystal_hz
+let ripple_window_s = $&window
+print crystal_hz ripple_window_s
 set filetype=binary
-write system.raw v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply)
+write system.raw
 .endc

@@ -11,7 +11,7 @@ import devices as d  # noqa: E402
 # bank contents, re-centred after extraction
 # The MIM pitch stays fixed while the unit side is re-centred, so the outline and the ports
 # do not move.
-MIM_SIDE = 18.0
+MIM_SIDE = 18.6
 MIM_PITCH = 21.1
 MIM_COLUMNS, MIM_ROWS = 3, 3
 GATE_W, GATE_L = 5, 2

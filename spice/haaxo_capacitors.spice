@@ -8,7 +8,7 @@
 * and amplifier gate on XI. The 18 um units are centred on the extracted core, where the plate
 * wiring and the p-well junction add about 1 pF to each pin: the load then reads 7.5 pF at zero
 * amplitude at ff_085C_1v98 and about 8.5 pF running at ss_085C_1v62.
-xc3_mim XI VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=9 m=9
+xc3_mim XI VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 mult=9 m=9
 
 * C3 gate share, five devices
 * nfet_01v8 with its gate on VDD and its channel and isolated p-well on the pin. Fingers of 5 um
@@ -19,7 +19,7 @@ xc3_mim XI VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=9 m=9
 xc3_gate XI VDD XI XI sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 mult=5 m=5
 
 * C2 MIM share, 9 units
-xc2_mim XO VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18 mult=9 m=9
+xc2_mim XO VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 mult=9 m=9
 
 * C2 gate share, five and a half devices
 xc2_gate XO VDD XO XO sky130_fd_pr__nfet_01v8 w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 mult=5 m=5

@@ -114,3 +114,15 @@ def test_powerup_needs_the_squarer_node():
     del columns["v(xtop.xsquarer.gate)"]
     with pytest.raises(MeasureError, match="no vector"):
         powerup.figures(columns, PHASES)
+
+
+def test_data_end_takes_a_rounding_short_stop():
+    columns = {"time": [0.0, 1e-4, 0.00019999999999999998]}
+    assert powerup.data_end(columns, 2e-4) == columns["time"][-1]
+
+
+def test_data_end_keeps_a_stop_past_the_data():
+    columns = {"time": [0.0, 1e-4, 1.9e-4]}
+    assert powerup.data_end(columns, 2e-4) == 2e-4
+    with pytest.raises(MeasureError, match="outside the data"):
+        powerup.figures(dict(settling(((2e-6, 1e-6), (4e-6, 1e-6)), stop=190e-6)), [("enable", 0.0, 2e-4)])

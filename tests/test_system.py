@@ -9,8 +9,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import system  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
+# Ripple window of 110 cycles at 25 MHz
+WINDOW = 4.4e-6
 
-def running(frequency, ready_at, duty=0.45, vdd=1.8, supply=-100e-6, points=300, cycles=200, ripple=0.0):
+
+def running(frequency, ready_at, duty=0.45, vdd=1.8, supply=-100e-6, points=300, cycles=200, ripple=0.0, drift=0.0):
     omega = 2 * math.pi * frequency
     period = 1 / frequency
     columns = {name: [] for name in ("time", "v(clk)", "v(xi)", "v(xo)", "v(clock_ready)", "i(vsupply)")}
@@ -28,7 +31,7 @@ def running(frequency, ready_at, duty=0.45, vdd=1.8, supply=-100e-6, points=300,
             level = 0.0
         columns["time"].append(moment)
         columns["v(clk)"].append(vdd * level)
-        scale = 1 + ripple / 2 * math.sin(2 * math.pi * moment / (40 * period))
+        scale = 1 + ripple / 2 * math.sin(2 * math.pi * moment / (22 * period)) + drift * moment / (cycles * period)
         columns["v(xi)"].append(0.55 + 0.3 * scale * math.sin(omega * moment))
         columns["v(xo)"].append(0.55 - 0.3 * math.sin(omega * moment))
         columns["v(clock_ready)"].append(vdd if moment > ready_at else 0.0)
@@ -37,7 +40,7 @@ def running(frequency, ready_at, duty=0.45, vdd=1.8, supply=-100e-6, points=300,
 
 
 def test_system_figures():
-    result = system.figures(running(25e6, 1e-6, ripple=0.04), 1.8, 25e6 * (1 + 100e-6))
+    result = system.figures(running(25e6, 1e-6, ripple=0.04), 1.8, 25e6 * (1 + 100e-6), WINDOW)
     assert result["duty_pct"] == pytest.approx(45.0, abs=0.1)
     assert result["freq_error_ppm"] == pytest.approx(-100.0, abs=0.5)
     assert result["power_uw"] == pytest.approx(180.0, rel=1e-6)
@@ -52,22 +55,22 @@ def test_system_counts_from_clock_ready_only():
     for index, moment in enumerate(columns["time"]):
         if moment < 4e-6:
             columns["v(clk)"][index] = 0.9
-    assert system.figures(columns, 1.8, 25e6)["duty_pct"] == pytest.approx(45.0, abs=0.1)
+    assert system.figures(columns, 1.8, 25e6, WINDOW)["duty_pct"] == pytest.approx(45.0, abs=0.1)
 
 
 def test_system_without_clock_ready_fails():
     with pytest.raises(MeasureError, match="never rose"):
-        system.figures(running(25e6, 1.0), 1.8, 25e6)
+        system.figures(running(25e6, 1.0), 1.8, 25e6, WINDOW)
 
 
 def test_system_ready_before_the_data_fails():
     with pytest.raises(MeasureError, match="already high"):
-        system.figures(running(25e6, -1.0), 1.8, 25e6)
+        system.figures(running(25e6, -1.0), 1.8, 25e6, WINDOW)
 
 
 def test_system_refuses_coarse_steps():
     with pytest.raises(MeasureError, match="T/250"):
-        system.figures(running(25e6, 1e-6, points=200), 1.8, 25e6)
+        system.figures(running(25e6, 1e-6, points=200), 1.8, 25e6, WINDOW)
 
 
 def trapezoid(phase, duty=0.45, edge=0.01):
@@ -102,23 +105,63 @@ def stretched(segments, vdd=1.8, ready_at=1e-6):
 
 def test_system_reads_the_frequency_from_the_fine_stretch_only():
     columns = stretched([(25, 50, 25e6), (150, 300, 25e6 * (1 + 50e-6)), (100, 50, 25e6 * (1 + 500e-6))])
-    result = system.figures(columns, 1.8, 25e6)
+    result = system.figures(columns, 1.8, 25e6, WINDOW)
     assert result["freq_error_ppm"] == pytest.approx(50.0, abs=0.5)
     assert result["duty_pct"] == pytest.approx(45.0, abs=0.2)
 
 
 def test_system_fine_stretch_may_start_a_step_late():
     columns = stretched([(25, 50, 25e6), (1, 50, 25e6), (150, 300, 25e6), (50, 50, 25e6)])
-    assert system.figures(columns, 1.8, 25e6)["freq_error_ppm"] == pytest.approx(0.0, abs=0.5)
+    assert system.figures(columns, 1.8, 25e6, WINDOW)["freq_error_ppm"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_system_fine_stretch_starting_late_fails():
     columns = stretched([(25, 50, 25e6), (3, 50, 25e6), (150, 300, 25e6), (50, 50, 25e6)])
     with pytest.raises(MeasureError, match="within two periods"):
-        system.figures(columns, 1.8, 25e6)
+        system.figures(columns, 1.8, 25e6, WINDOW)
 
 
 def test_system_short_fine_stretch_fails():
     columns = stretched([(25, 50, 25e6), (100, 300, 25e6), (100, 50, 25e6)])
     with pytest.raises(MeasureError, match="under 121 cycles"):
-        system.figures(columns, 1.8, 25e6)
+        system.figures(columns, 1.8, 25e6, WINDOW)
+
+
+def test_system_ripple_reads_only_the_late_window():
+    columns = running(25e6, 1e-6, cycles=300)
+    for index, moment in enumerate(columns["time"]):
+        if moment < 6e-6:
+            columns["v(xi)"][index] = 0.55 + 1.2 * (columns["v(xi)"][index] - 0.55)
+    result = system.figures(columns, 1.8, 25e6, WINDOW)
+    assert result["ripple_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["vpp_v"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_system_drift_counts_in_the_ripple():
+    result = system.figures(running(25e6, 1e-6, drift=0.1), 1.8, 25e6, WINDOW)
+    share = 0.1 * 110 / 200 / 1.077
+    assert result["drift_pct"] == pytest.approx(100 * share, rel=0.05)
+    assert result["ripple_pct"] == pytest.approx(100 * share, rel=0.05)
+
+
+def test_system_ripple_window_longer_than_the_data_fails():
+    with pytest.raises(MeasureError, match="does not fit"):
+        system.figures(running(25e6, 1e-6), 1.8, 25e6, 7.5e-6)
+
+
+def test_system_ripple_window_too_few_cycles_fails():
+    with pytest.raises(MeasureError, match="fewer than 100"):
+        system.figures(running(25e6, 1e-6), 1.8, 25e6, 2e-6)
+
+
+def test_system_cycle_amplitude_of_a_coarse_sine():
+    frequency = 10e6
+    time = [index / (frequency * 23) for index in range(23 * 12)]
+    values = [0.5 + 0.35 * math.sin(2 * math.pi * frequency * moment + 0.3) for moment in time]
+    _, amplitudes = system.cycle_amplitudes(time, values, least_cycles=5)
+    assert all(amplitude == pytest.approx(0.7, rel=2e-3) for amplitude in amplitudes)
+
+
+def test_system_trend_span_of_a_ramp():
+    places = [index * 1e-6 for index in range(50)]
+    assert system.trend_span(places, [1 + 0.02 * place / places[-1] for place in places]) == pytest.approx(0.02, rel=1e-6)
