@@ -74,17 +74,21 @@ test: all extracted
 # Recorded runs outside CI
 CROSSINGS := ss_n40C_1v98 ff_085C_1v62 ff_n40C_1v98 ss_n40C_1v62_cap_low ff_085C_1v98_cap_high
 crossings: all extracted
+	@failed=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in capacitor_cv regulator_drive squarer_drive ac_25m ac_10m amplitude_25m amplitude_10m powerup; do \
-	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 -j 1 --out build/records/$$bench.$$corner || exit 1; \
+	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 -j 1 --out build/records/$$bench.$$corner || failed=$$((failed + 1)); \
 	  done; \
-	done
+	done; \
+	echo "$$failed crossing runs failed"; test $$failed -eq 0
 
 records: all extracted
 	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=180
 	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=240
 	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL)
 	$(SIGNOFF) sim benches/records.toml quiet_bias --corner $(TYPICAL)
+	$(SIGNOFF) sim benches/records.toml loop_step_25m --corner ss_085C_1v62 --samples 0 -j 1
+	$(SIGNOFF) sim benches/records.toml loop_step_10m --corner ss_085C_1v62 --samples 0 -j 1
 
 clean:
 	rm -rf build spec

@@ -205,12 +205,16 @@ carrier into the averaging node. The reference track now runs between them, for 
 Driven bench found no bracket at the hot slow corner
 ----------------------------------------------------
 
-The driven amplitude bench now runs a coarse staircase, then fine steps 0.02 Vpp apart around
-the crossing. On the extracted core at ss_085C_1v62 every coarse level stayed under the
-regulated amplitude, so no two bracketed R1, no fine pass ran and the rows that read the bench got
-no figure there. The coarse drive must reach further at that corner. Its loop levels, which give
-the phase margin, also end before abs(Rneg) settles (a time constant of 120 to 160 us at tt and
-ss_n40C_1v62), so the margin is read only at ff_085C_1v98. Both stay open.
+The driven amplitude bench runs a coarse staircase, then fine steps around the crossing. On the
+extracted core at ss_085C_1v62 every coarse level stayed under the regulated amplitude (about
+0.8 Vpp there), so no two bracketed R1 and the rows that read the bench got no figure. We first
+scaled the levels with absolute temperature, as the regulated amplitude roughly scales, but at
+ss_n40C_1v62 the levels then fell short the other way: the cold amplifier keeps more gain at the
+same swing, and the crossing sits near 0.65 Vpp at more drive than at tt. The coarse levels are
+now 1.18 apart instead of 1.12 (0.85 to 1.65 mA at 25 MHz, 0.32 to 0.62 mA at 10 MHz), and the
+fine steps 0.007 Vpp apart in the guess, which the cliff in abs(Rneg) widens to about 0.012 Vpp.
+Its loop levels, which give the phase margin, still end before abs(Rneg) settles, so no margin is
+read in the ordinary run.
 
 The self-bias resistor kept the driven levels from settling
 ------------------------------------------------------------
@@ -228,3 +232,30 @@ With the shorter resistor the core's outline moved, and KLayout and Magic flagge
 licon, mcon and via cuts 1 nm under size. The cut rows were centred in their shape, which can
 land on half a database unit, and the two edges then rounded apart. The slack is now split on
 the 5 nm grid.
+
+The envelope was read while it still settled
+--------------------------------------------
+
+The system benches read the ripple over the whole run after CLOCK_READY. After the handover the
+envelope still approaches its regulated level with a time constant of about 19 us at 25 MHz, so
+that approach counted as ripple (6.28% at ss_085C_1v62). ``benches/system.py`` now fits a sine to
+each cycle and reads the ripple over the last 15 us (25 MHz) or 20 us (10 MHz) of the run. What is
+left of the approach there counts whole in the ripple, and the bench prints its share as
+``drift_pct``. The coarse step went from T/50 to T/25 at the same time. At tt (10 MHz) the two
+steps gave -32.3 and -32.5 ppm, 50.56 and 50.42% duty, 0.44 and 0.42% ripple, for 502 and 402 s.
+
+Power-up data ended a rounding short of its stop
+------------------------------------------------
+
+With the enable edge moved to 120 us, ngspice ended the power-up run one rounding short of
+``stop``, and the bench refused the enable phase as too short. ``benches/powerup.py`` now takes
+the last sample as the end when it lies within 1e-9 of the stop, relative.
+
+Load under the window at the fast cold crossing
+-----------------------------------------------
+
+After the self-bias resistor was cut, ``make crossings`` read the 10 MHz load at zero amplitude
+as 7.15 pF at ff_n40C_1v98 and 7.06 pF at slow and cold with low passives, under the 7.2 pF
+limit, while the running load peaked at 8.29 pF at the specification's corners. The MIM units
+went from 18 to 18.6 um, which adds about 0.22 pF of load, and the pitch and outline stayed.
+

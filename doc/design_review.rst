@@ -157,49 +157,51 @@ from the CI run named in ``README.md`` unless a record is named.
        runs kept a step of T/250 for thousands of cycles. ``startup_tt`` started from 0.21 uV,
        not 1 uV.
      - Serious
-     - The system benches keep the coarse step until CLOCK_READY and take T/250 only for the
-       150 cycles that the frequency needs, then stop 50 us after CLOCK_READY. XSPICE's trtol is
-       set back to ngspice's own 7. The start-up run kicks the arm to 1 uV at the gate. The
-       extracted core's parallel fingers are merged, which keeps its runs near the schematic's
-       cost.
-     - The CPU-minutes that ``make test`` prints for each bench and in total. The CI run on
-       commit 51720be took 235 CPU-minutes and 50 minutes, with other runs sharing the cores,
-       and ``startup_tt`` took 27.7 minutes and starts from 4.97 uV. Still open and listed
-       (ci_budget, startup_from_1uv).
+     - The system benches take T/25 until CLOCK_READY, T/250 or less only for the 130 cycles that
+       the frequency needs, and stop 55 us (25 MHz) or 75 us (10 MHz) after CLOCK_READY. The
+       driven benches take T/30. XSPICE's trtol is set back to ngspice's own 7. The start-up run
+       kicks the arm to 1 uV at the gate. The extracted core's parallel fingers are merged.
+     - The CPU-minutes that ``make test`` prints for each bench and in total, given in
+       ``README.md`` for the CI run named there.
    * - R10
      - The driven steps straddled a cliff in abs(Rneg) 0.126 Vpp apart, so the straight line
        between them decided ``vpp_v`` to about 10%.
      - Serious
-     - A coarse pass finds the bracket and a second pass in the same deck steps across it at
-       0.02 Vpp or less. ``amplitude.py`` fails when no two fine steps that close bracket R1.
-       The system benches print the closed-loop amplitude beside it.
-     - Rows vpp_10m, vpp_25m and their mismatch rows. At ss_085C_1v62 the coarse steps stay
-       under the regulated amplitude, so no figure is made there; listed. The closed-loop
-       amplitudes are in ``README.md``.
+     - A coarse pass finds the bracket and a second pass in the same deck steps across it, about
+       0.012 Vpp apart. ``amplitude.py`` fails when no two fine steps within 0.02 Vpp bracket R1.
+       The coarse levels reach 0.85 Vpp, so the hot slow corner is bracketed too. The system
+       benches print the closed-loop amplitude beside it.
+     - Rows vpp_10m, vpp_25m and their mismatch rows. The closed-loop amplitudes and the
+       differences are in ``README.md``. The driven bench reads 12 to 24% above the closed loop,
+       because its levels do not settle; listed (amplitude_settling) after three recorded
+       attempts in ``doc/records.rst``.
    * - R11
      - The running load read 8.65 pF at ss_085C_1v62 before extraction, and the extraction adds
        about 1 pF to each pin.
      - Serious
-     - The MIM units went from 19.9 to 18 um, centred on the extracted figures.
-     - Rows cload_10m and cload_25m (7.44 to 8.13 pF) and cload_run_10m and cload_run_25m
-       (7.65 to 8.45 pF where the driven bench gives a figure) on the extracted core. The
-       crossings in ``doc/records.rst``.
+     - The MIM units went from 19.9 to 18 um, centred on the extracted figures, and then to
+       18.6 um when the crossings read 7.06 pF at zero amplitude.
+     - Rows cload_10m, cload_25m, cload_run_10m and cload_run_25m on the extracted core, and the
+       crossings in ``doc/records.rst`` (7.25 to 8.69 pF).
    * - R12
      - A crystal of three times the nominal R1 settled under the flag (0.48 against 0.51 Vpp at
        ss_085C_1v62), so CLOCK_READY never rose.
      - Serious
      - The flag rises at about 0.52 and falls at about 0.39 of the regulated amplitude.
-     - Weak-crystal runs at the four corners in both ranges, in ``doc/records.rst``: CLOCK_READY
-       rises once and stays, boost stays off, duty 50.7 to 52.4%.
+     - Weak-crystal runs in ``doc/records.rst``: at the four corners in both ranges on the
+       schematic, and at ss_085C_1v62 on the present extracted core (``make records``), where
+       CLOCK_READY rises once and stays, boost stays off and the duty is 50.98%.
    * - R13
      - No run showed the amplitude loop's stability.
      - Serious
-     - The driven bench gives the slope of abs(Rneg) at R1 and the circuit's own response to a
-       step between two long levels around R1, and prints the phase margin of the loop
-       w_c H(s)/s with w_c = A0 S / (2 L1).
-     - Rows loop_margin_10m and loop_margin_25m (at least 60 degrees): 87.3 and 86.8 degrees at
-       ff_085C_1v98, no figure at the other corners because the levels are too short to settle;
-       listed. The closed-loop bias-step run is not made yet and is listed (loop_step).
+     - The driven bench can give the slope of abs(Rneg) at R1 and the circuit's own response to a
+       step between two long levels, for the margin of the loop w_c H(s)/s with
+       w_c = A0 S / (2 L1), but only with long levels. A closed-loop reference step is run at
+       ss_085C_1v62 in both ranges.
+     - ``make records`` (``loop_step_25m``, ``loop_step_10m``): one overshoot of 5.4% and 4.1% of
+       the excursion, about 63 and 65 degrees for a two-pole loop. Rows loop_margin_10m and
+       loop_margin_25m have no figure in CI, because the ordinary driven run does not settle;
+       listed.
    * - R14
      - Mismatch could lift the flag to the regulated amplitude, or move the squarer's duty, and
        no run covered either.
@@ -215,9 +217,11 @@ from the CI run named in ``README.md`` unless a record is named.
    * - R16
      - Not every block had run at the crossings of the specification's ranges.
      - Serious
-     - The power-up bench now averages each node over the crystal's period, because an
-       oscillation starting up at ss_n40C_1v98 read as a bias still moving.
-     - ``make crossings``, recorded in ``doc/records.rst``.
+     - The power-up bench averages each node over the crystal's period, because an oscillation
+       starting up at ss_n40C_1v98 read as a bias still moving. The MIM units grew to 18.6 um for
+       the load at the fast cold crossing.
+     - ``make crossings``, recorded in ``doc/records.rst``. The 25 MHz driven bench gives no figure
+       at ff_n40C_1v98 (its fine steps 0.0216 Vpp apart); listed.
    * - R17
      - A 1 uA sense unit raced an always-on PMOS of 0.5 to 1 uA to clear the flag without bias.
      - Serious
