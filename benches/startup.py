@@ -1,10 +1,4 @@
-"""Start-up of the whole oscillator from 1 uV at the gate, 25 MHz range, with its e-fold check.
-
-Two decks run in $SIGNOFF_DIR. The first reads |Rneg| with boost on at the enabled operating point
-by AC. The second enables the oscillator, lets the bias settle, closes the crystal's motional arm and
-kicks it to 1 uV at the gate, and runs until CLOCK_READY. Icarus runs once a process, so the AC
-analysis cannot share the transient's deck.
-"""
+"""Start-up of the whole oscillator from 1 uV at the gate, 25 MHz range, with its e-fold check."""
 
 import math
 import os
@@ -17,21 +11,28 @@ from waveform import MeasureError, column, crossings, fundamental, growth, print
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CRYSTAL = {"fs": 25e6, "c1": 5e-15, "r1": 60.0, "c0": 3e-12}
 ENABLE_S = 1e-6
-CONNECT_S = 60e-6
+CONNECT_S = 20e-6
 KICK_S = 0.4e-6
-# Closing the arm onto what is left of the bias settling across the pins rings the crystal by about
-# 1.4 uV at tt on its own. The kick is set against that ring for 1 uV at the gate at tt.
-KICK_V = 1.76e-4
 STOP_S = 2.1e-3
 BAND_V = 0.005
 EFOLDS = 5
 
-# Trapezoidal integration slows an envelope's growth by cos^2(w h / 2): 0.6% at T/40, 2.4% at T/20.
-# The kick and the e-folds that are checked against AC are taken near T/40, the bias settling before
-# them and the growth after them at T/20, where only the time to CLOCK_READY is read.
-COARSE_S = 2.0e-9
-FINE_MULTIPLE = 5
+# Start at the gate, peak to peak
+START_V = 1e-6
+START_LOW_V = 0.8e-6
+START_HIGH_V = 1.25e-6
+
+# Trapezoidal integration slows an envelope's growth by 1 / (1 + (w h / 2)^2): 0.8% at the fine
+# step of about T/36 and 18% at COARSE_S, which is T/6.7. The kick and the checked e-folds take the
+# fine step. The bias settling before them and the growth after them take the coarse one, which can
+# only make CLOCK_READY late. At tt the envelope then grows with 52 us instead of 43 us up to 0.2 V
+# across the pins, which puts CLOCK_READY about 50 us late.
+COARSE_S = 6e-9
+FINE_MULTIPLE = 4.5
+FINE_PHASES = 6
 FINE_LONGEST_S = 1.25e-9
+FINE_MARGIN_EFOLDS = 0.3
+LOOSE_RELTOL = 5e-3
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                          "sky130_fd_sc_hd.spice")
@@ -49,6 +50,7 @@ rreference VDD IBIAS 10meg
 xbuffer_range VDD 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_1
 """
 
+# Icarus runs once a process, so the AC run that sets the kick and the e-fold figure has its own deck
 AC_DECK = """Haaxo |Rneg| with boost on at the enabled operating point, 25 MHz range
 {common}
 xcore XI XO IBIAS EN RANGE BOOST BOOST BOOST BOOST BOOST BOOST BOOST BOOST BIAS_OK AMP_OK VDD 0
@@ -67,6 +69,8 @@ print enabled_ua
 ac lin 1 {fs} {fs}
 let rneg_boost_ohm = -real(v(xo) - v(xi))
 print rneg_boost_ohm
+let gate_ohm = mag(v(xi))
+print gate_ohm
 .endc
 .end
 """
@@ -81,20 +85,23 @@ cclock CLK 0 100f
 cready CLOCK_READY 0 20f
 ven_in EN_IN 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
 xbuffer_en EN_IN 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
-vconnect CONNECT 0 pwl(0 0 {connect} 0 {connect_end} 1)
-bkick KICK 0 v={kick}*sin(2*pi*{fs}*(time-{connect}))*u(time-{connect})*u({kick_end}-time)
-* Two sines in quadrature, switched onto bare capacitors, hold the error control near T/40 from
-* the kick to fine_end
-vfine_sine FINE_SINE 0 sin(0 1 {fine_hz})
-vfine_cosine FINE_COSINE 0 sin(0 1 {fine_hz} 0 0 90)
-vwindow WINDOW 0 pwl(0 0 {connect} 0 {connect_end} 1 {fine_end} 1 {fine_off} 0)
-sfine_sine FINE_SINE FINE_SINE_LOAD WINDOW 0 window_switch
-sfine_cosine FINE_COSINE FINE_COSINE_LOAD WINDOW 0 window_switch
-cfine_sine FINE_SINE_LOAD 0 1p
-cfine_cosine FINE_COSINE_LOAD 0 1p
+
+* Arm and kick
+* The open switch's roff charges C1 while XO swings during enable, so the arm closes with a step
+* of about half a millivolt at tt, which rings it in sine phase. The kick is a whole number of
+* cosine periods, which adds in quadrature to that ring and whose two edges cancel.
+vconnect CONNECT 0 pwl(0 0 {close} 0 {connect} 1)
+bkick KICK 0 v={kick}*cos(2*pi*{fs}*(time-{connect}))*u(time-{connect})*u({kick_end}-time)
+
+* Fine steps
+* Sines at evenly spread phases, switched onto bare capacitors, hold the error control near T/36
+* from the arm closing to fine_end.
+vwindow WINDOW 0 pwl(0 0 {close} 0 {connect} 1 {fine_end} 1 {fine_off} 0)
+{fine}
 .model window_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * Device bypass freezes microvolt signals riding on 0.6 V.
-.options method=trap bypass=0
+.options method=trap bypass=0 klu
 .tran {step} {stop} 0 {step}
 .control
 set num_threads=1
@@ -102,8 +109,16 @@ set num_threads=1
 * ngspice's own default of 7 is restored.
 set xtrtol=7
 save v(xi) v(xo) v(xtop.xsquarer.gate) v(clock_ready)
-stop when v(clock_ready) > {half}
+stop when time > {fine_end}
 run
+
+* Past the checked e-folds only CLOCK_READY is read, and the squarer's edges take most of the run
+* at about eight Newton iterations a step. A looser reltol there takes out more than a tenth of them.
+option reltol={loose_reltol}
+delete all
+stop when v(clock_ready) > {half}
+resume
+rusage all
 set filetype=binary
 write startup.raw v(xi) v(xo) v(xtop.xsquarer.gate) v(clock_ready)
 .endc
@@ -140,52 +155,98 @@ def kit_cell(name):
     return text[start:end + len(".ends")]
 
 
+def motional_inductance():
+    return 1 / ((2 * math.pi * CRYSTAL["fs"]) ** 2 * CRYSTAL["c1"])
+
+
 def ac_time_constant(rneg_boost_ohm):
     """Envelope time constant 2 L1 / (|Rneg| - R1) from the boost-on AC figure."""
-    fs, r1, c1 = CRYSTAL["fs"], CRYSTAL["r1"], CRYSTAL["c1"]
-    if rneg_boost_ohm <= r1:
+    if rneg_boost_ohm <= CRYSTAL["r1"]:
         raise MeasureError(f"|Rneg| with boost on is {rneg_boost_ohm:.4g} ohm, not above R1")
-    return 2 / ((2 * math.pi * fs) ** 2 * c1) / (rneg_boost_ohm - r1)
+    return 2 * motional_inductance() / (rneg_boost_ohm - CRYSTAL["r1"])
+
+
+def kick_volts(gate_ohm, rneg_boost_ohm):
+    """EMF of the kick burst that leaves START_V peak to peak at the gate.
+
+    A burst at resonance builds the motional current as V t / (2 L1), and the growth during the
+    burst adds its own share. gate_ohm is the gate's voltage per ampere of motional current.
+    """
+    if not gate_ohm > 0:
+        raise MeasureError(f"the gate gives {gate_ohm:.4g} ohm per ampere of motional current")
+    tau = ac_time_constant(rneg_boost_ohm)
+    current = START_V / 2 / gate_ohm
+    return 2 * motional_inductance() * current / (tau * math.expm1(KICK_S / tau))
+
+
+def fine_end(rneg_boost_ohm):
+    """End of the fine window, a margin past the e-folds that are checked."""
+    return CONNECT_S + KICK_S + (EFOLDS + FINE_MARGIN_EFOLDS) * ac_time_constant(rneg_boost_ohm)
+
+
+def fine_sources(frequency):
+    lines = []
+    for index in range(FINE_PHASES):
+        phase = 180 * index / FINE_PHASES
+        lines += [f"vfine{index} FINE{index} 0 sin(0 1 {frequency} 0 0 {phase:g})",
+                  f"sfine{index} FINE{index} FINE{index}_LOAD WINDOW 0 window_switch",
+                  f"cfine{index} FINE{index}_LOAD 0 1p"]
+    return "\n".join(lines)
 
 
 def figures(columns, rneg_boost_ohm, vdd):
-    time = next(iter(columns.values()))
+    time = column(columns, "time")
     fs = CRYSTAL["fs"]
     expected = ac_time_constant(rneg_boost_ohm)
+    kick_end = CONNECT_S + KICK_S
+    window_end = fine_end(rneg_boost_ohm)
+    xi, xo, ready_flag = column(columns, "v(xi)"), column(columns, "v(xo)"), column(columns, "v(clock_ready)")
 
     settled = max(settle(time, column(columns, node), ENABLE_S, CONNECT_S, BAND_V)
                   for node in ("v(xi)", "v(xtop.xsquarer.gate)"))
 
-    ready = crossings(time, column(columns, "v(clock_ready)"), vdd / 2, "rise")
-    if not ready:
-        raise MeasureError(f"CLOCK_READY did not rise within {STOP_S * 1e3:g} ms")
-    if column(columns, "v(clock_ready)")[0] > vdd / 2:
+    if ready_flag[0] > vdd / 2:
         raise MeasureError("CLOCK_READY is high from the start")
+    ready = crossings(time, ready_flag, vdd / 2, "rise")
+    if not ready:
+        raise MeasureError(f"CLOCK_READY did not rise by {time[-1] * 1e3:.4g} ms")
+    if ready[0] < window_end:
+        raise MeasureError(f"CLOCK_READY rose at {ready[0] * 1e6:.4g} us, inside the fine window")
 
-    across = [high - low for high, low in zip(column(columns, "v(xi)"), column(columns, "v(xo)"))]
-    periods = fundamental(time, across, fs, CONNECT_S + KICK_S, ready[0])
-    first = periods[0][1]
+    start = fundamental(time, xi, fs, kick_end, kick_end + 1 / fs)[0][1]
+    if not START_LOW_V <= start <= START_HIGH_V:
+        raise MeasureError(f"the start is {start * 1e6:.4g} uV at the gate, outside {START_LOW_V * 1e6:g} to "
+                           f"{START_HIGH_V * 1e6:g} uV")
+
+    # First e-folds of the envelope across the pins
+    across = [high - low for high, low in zip(xi, xo)]
+    periods = fundamental(time, across, fs, kick_end, window_end)
+    last = periods[0][1] * math.exp(EFOLDS)
     wanted = []
     for moment, amplitude in periods:
-        if amplitude > first * math.exp(EFOLDS):
+        if amplitude > last:
             break
         wanted.append((moment, amplitude))
-    if len(wanted) < 10 or len(wanted) == len(periods):
-        raise MeasureError(f"{len(wanted)} of {len(periods)} periods lie in the first {EFOLDS} e-folds")
+    if len(wanted) == len(periods):
+        grown = math.log(periods[-1][1] / periods[0][1])
+        raise MeasureError(f"the envelope grew {grown:.3g} e-folds in the fine window, short of {EFOLDS}, so it "
+                           f"grows slower than tau from AC")
+    if len(wanted) < 10:
+        raise MeasureError(f"{len(wanted)} periods lie in the first {EFOLDS} e-folds, fewer than 10")
     end = wanted[-1][0] + 0.5 / fs
     longest = max(later - earlier for earlier, later in zip(time, time[1:]) if CONNECT_S <= earlier < end)
     if longest > FINE_LONGEST_S:
         raise MeasureError(f"a step of {longest * 1e9:.3g} ns lies in the first {EFOLDS} e-folds, over "
                            f"{FINE_LONGEST_S * 1e9:g} ns")
     tau = growth([moment for moment, _ in wanted], [amplitude for _, amplitude in wanted])
-    gate = fundamental(time, column(columns, "v(xi)"), fs, CONNECT_S + KICK_S, CONNECT_S + KICK_S + 1 / fs)
+
     return {
         "ready_ms": 1e3 * (settled + ready[0] - CONNECT_S),
+        "efold_error_pct": 100 * abs(tau / expected - 1),
+        "start_uv": 1e6 * start,
         "settle_us": 1e6 * settled,
-        "start_uv": 1e6 * gate[0][1],
         "tau_us": 1e6 * tau,
         "tau_ac_us": 1e6 * expected,
-        "efold_error_pct": 100 * abs(tau / expected - 1),
         "rneg_boost_ohm": rneg_boost_ohm,
     }
 
@@ -201,20 +262,20 @@ def main(arguments):
     fs = CRYSTAL["fs"]
     values = dict(CRYSTAL, header=header, netlist=netlist, root=ROOT, buffer=kit_cell("sky130_fd_sc_hd__buf_1"))
     common = COMMON.format(**values)
+
     ac_log = simulate(folder, "boost_ac", AC_DECK.format(common=common, **values))
     logged = read_log_figures(ac_log)
-    if "rneg_boost_ohm" not in logged:
-        raise MeasureError(f"no rneg_boost_ohm in {ac_log}")
-    rneg_boost_ohm = logged["rneg_boost_ohm"]
-    if "enabled_ua" not in logged:
-        raise MeasureError(f"no enabled_ua in {ac_log}")
-    # The fine steps reach a margin past the e-folds that are checked
-    fine_end = CONNECT_S + KICK_S + (EFOLDS + 1.5) * ac_time_constant(rneg_boost_ohm)
+    for name in ("rneg_boost_ohm", "gate_ohm", "enabled_ua"):
+        if name not in logged:
+            raise MeasureError(f"no {name} in {ac_log}")
+    rneg_boost_ohm, gate_ohm = logged["rneg_boost_ohm"], logged["gate_ohm"]
+
+    window_end = fine_end(rneg_boost_ohm)
     simulate(folder, "startup", TRAN_DECK.format(
-        common=common, l1=1 / ((2 * math.pi * fs) ** 2 * CRYSTAL["c1"]), enable=ENABLE_S,
-        enable_end=ENABLE_S + 2e-9, connect=CONNECT_S, connect_end=CONNECT_S + 1e-9, kick=KICK_V,
-        kick_end=CONNECT_S + KICK_S, fine_hz=FINE_MULTIPLE * fs, fine_end=fine_end, fine_off=fine_end + 1e-9,
-        step=COARSE_S, stop=STOP_S, half=vdd / 2, **values))
+        common=common, l1=motional_inductance(), enable=ENABLE_S, enable_end=ENABLE_S + 2e-9,
+        close=CONNECT_S - 1e-9, connect=CONNECT_S, kick=kick_volts(gate_ohm, rneg_boost_ohm),
+        kick_end=CONNECT_S + KICK_S, fine=fine_sources(FINE_MULTIPLE * fs), fine_end=window_end,
+        fine_off=window_end + 1e-9, step=COARSE_S, stop=STOP_S, loose_reltol=LOOSE_RELTOL, half=vdd / 2, **values))
     result = figures(read_raw(os.path.join(folder, "startup.raw")), rneg_boost_ohm, vdd)
     result["enabled_ua"] = logged["enabled_ua"]
     print_figures(result)
