@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveform import MeasureError, average, clock, column, crossings, interpolate, read_log_figures, read_raw, run, supply_volts  # noqa: E402
+from waveform import MeasureError, average, clock, column, crossings, cycle_starts, interpolate, read_log_figures, read_raw, run, supply_volts  # noqa: E402
 
 
 # Cycles of the fine stretch after CLOCK_READY over which the frequency is read
@@ -42,12 +42,7 @@ def cycle_amplitudes(time, values, least_cycles=5):
     least squares, each sample weighted by the time it stands for. A pure sine is then read exactly
     however the steps fall, where the highest and lowest sample or a trapezoidal Fourier sum move by
     (w h)^2/12 with the place of a coarse step near the crest."""
-    if len(values) < 3:
-        raise MeasureError("too few points for an envelope")
-    middle = (max(values) + min(values)) / 2
-    rises = crossings(time, values, middle, "rise")
-    if len(rises) < least_cycles + 1:
-        raise MeasureError(f"{len(rises)} cycles of the signal, fewer than {least_cycles + 1}")
+    rises = cycle_starts(time, values, least_cycles)
     amplitudes, index = [], 0
     for start, end in zip(rises, rises[1:]):
         while time[index] <= start:

@@ -115,14 +115,20 @@ def clock(time, values, vdd, least_cycles=5):
     return {"duty_pct": 100 * sum(shares) / cycles, "freq_hz": cycles / (rises[-1] - rises[0])}
 
 
-def envelope(time, values, least_cycles=5):
-    """Peak-to-peak amplitude of each whole cycle of a sine-like signal, cut at rising crossings of its mean."""
+def cycle_starts(time, values, least_cycles=5):
+    """Rising crossings of a sine-like signal's mean, at least least_cycles + 1 of them."""
     if len(values) < 3:
         raise MeasureError("too few points for an envelope")
     middle = (max(values) + min(values)) / 2
     rises = crossings(time, values, middle, "rise")
     if len(rises) < least_cycles + 1:
         raise MeasureError(f"{len(rises)} cycles of the signal, fewer than {least_cycles + 1}")
+    return rises
+
+
+def envelope(time, values, least_cycles=5):
+    """Peak-to-peak amplitude of each whole cycle of a sine-like signal, cut at rising crossings of its mean."""
+    rises = cycle_starts(time, values, least_cycles)
     amplitudes, index = [], 0
     for start, end in zip(rises, rises[1:]):
         while time[index] < start:
