@@ -69,12 +69,10 @@ First review
    * - R8
      - The CI budget left out the faults, and 90 s amplitude runs exceed the 30 minute aim.
      - Serious
-     - Amplitude runs take six drive steps at T/50, about 2.3 minutes each. Repeated unit
+     - Amplitude runs take ten drive steps at T/30, 0.6 to 1.5 minutes each. Repeated unit
        devices are one instance each.
-     - The CI wall time, printed by ``make test``: 2839 s (47 minutes) for the run on commit
-       c781b1e on 2026-12-24, on 8 cores, two of which carried recorded runs for most of it,
-       and 2683 s (45 minutes) for the run on commit 8e47c83 with nothing else running. The 30
-       minute aim is not met.
+     - The CI wall time, printed by ``make test``: 1232 s (20.5 minutes) for the run named in
+       ``README.md``, faults included, on 8 cores with nothing else running.
    * - M1
      - 0.62 Vpp at 25 MHz needs at least 111 uA of amplifier current, not 100 uA.
      - Minor
@@ -161,8 +159,9 @@ from the CI run named in ``README.md`` unless a record is named.
        the frequency needs, and stop 55 us (25 MHz) or 75 us (10 MHz) after CLOCK_READY. The
        driven benches take T/30. XSPICE's trtol is set back to ngspice's own 7. The start-up run
        kicks the arm to 1 uV at the gate. The extracted core's parallel fingers are merged.
-     - The CPU-minutes that ``make test`` prints for each bench and in total, given in
-       ``README.md`` for the CI run named there.
+     - The CPU-minutes that ``make test`` prints for each bench and in total. The CI run named in
+       ``README.md`` took 128 CPU-minutes and 20.8 minutes on 8 cores, its longest run 9.3
+       minutes, and ``startup_tt`` 8.9 minutes from 1.01 uV.
    * - R10
      - The driven steps straddled a cliff in abs(Rneg) 0.126 Vpp apart, so the straight line
        between them decided ``vpp_v`` to about 10%.
@@ -172,7 +171,7 @@ from the CI run named in ``README.md`` unless a record is named.
        The coarse levels reach 0.85 Vpp, so the hot slow corner is bracketed too. The system
        benches print the closed-loop amplitude beside it.
      - Rows vpp_10m, vpp_25m and their mismatch rows. The closed-loop amplitudes and the
-       differences are in ``README.md``. The driven bench reads 12 to 24% above the closed loop,
+       differences are in ``README.md``. The driven bench reads 9 to 24% above the closed loop,
        because its levels do not settle; listed (amplitude_settling) after three recorded
        attempts in ``doc/records.rst``.
    * - R11

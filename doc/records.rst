@@ -282,9 +282,9 @@ The driven bench reads abs(Rneg) 3 us into each level. The regulator and the bia
 20 us together to settle there: in a 150 us run at one level (ss_085C_1v62, 10 MHz, all nodes
 saved) the regulator's filter and cut nodes moved 22 mV between 30 and 60 us and were still, and
 the gate's DC level kept moving by a few millivolts to the end. So the driven bench reads the
-amplitude high. Against the closed-loop system benches of commit 21277d2 it reads 0.715 against
-0.632 Vpp at tt (25 MHz) and 0.814 against 0.713 Vpp at ss_085C_1v62 (10 MHz). Three attempts to
-settle the levels within the CPU budget have failed:
+amplitude high: 9 to 24% above the closed-loop system benches in the CI run named in
+``README.md``, for example 0.715 against 0.628 Vpp at tt (25 MHz) and 0.653 against 0.527 Vpp at
+ss_n40C_1v62 (25 MHz). Three attempts to settle the levels within the CPU budget have failed:
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@
 * C3 MIM share, 9 units
 * MIM is held under half of each bank because the cap corners move it by +12.2/-11.6% against a
 * +-10% load window. C2 carries half a gate device more than C3 to match the regulator, squarer
-* and amplifier gate on XI. The 18 um units are centred on the extracted core, where the plate
+* and amplifier gate on XI. The 18.6 um units are centred on the extracted core, where the plate
 * wiring and the p-well junction add about 1 pF to each pin: the load then reads 7.5 pF at zero
 * amplitude at ff_085C_1v98 and about 8.5 pF running at ss_085C_1v62.
 xc3_mim XI VSS sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 mult=9 m=9
