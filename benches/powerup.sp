@@ -1,7 +1,7 @@
 Haaxo power-up: supply ramp with EN tied to VDD, then EN low and high again
 .param fs=25e6 c1=5f r1=60 c0=3p ramp=10u disable=110u enable=120u stop=200u
-* The crystal starts to oscillate from the enable edge, and 75 us on the run takes four times the
-* steps, so the enable window is 80 us, under the 100 us limit. A bias slower than that fails as
+* The crystal starts to oscillate at the enable edge, and from then on the steps follow its period,
+* so the enable window is held to 80 us, under the 100 us limit. A bias slower than that fails as
 * unsettled.
 
 .include ../spice/haaxo_top.spice

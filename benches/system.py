@@ -72,12 +72,13 @@ def cycle_amplitudes(time, values, least_cycles=5):
 
 
 def solve(matrix, right):
-    """Gaussian elimination with partial pivoting."""
+    """Gaussian elimination with partial pivoting; a singular matrix raises MeasureError."""
     size = len(right)
     rows = [list(matrix[row]) + [right[row]] for row in range(size)]
+    scale = max(abs(value) for row in matrix for value in row)
     for pivot in range(size):
         best = max(range(pivot, size), key=lambda row: abs(rows[row][pivot]))
-        if abs(rows[best][pivot]) < 1e-300:
+        if not abs(rows[best][pivot]) > 1e-12 * scale:
             raise MeasureError("a singular fit")
         rows[pivot], rows[best] = rows[best], rows[pivot]
         for row in range(pivot + 1, size):
@@ -100,26 +101,12 @@ def trend_span(times, values):
     sums = [sum(place ** power for place in places) for power in range(5)]
     normal = [[sums[row + power] for power in range(3)] for row in range(3)]
     right = [sum(value * place ** row for value, place in zip(values, places)) for row in range(3)]
-    determinant = det3(normal)
-    if abs(determinant) < 1e-9 * sums[0] ** 3:
-        raise MeasureError("too few distinct times for a trend")
-
-    # Cramer's rule for the three coefficients
-    coefficients = []
-    for replaced in range(3):
-        trial = [[right[row] if power == replaced else normal[row][power] for power in range(3)] for row in range(3)]
-        coefficients.append(det3(trial) / determinant)
-    constant, linear, square = coefficients
+    constant, linear, square = solve(normal, right)
     places = [-1.0, 1.0]
     if square != 0 and -1 < -linear / (2 * square) < 1:
         places.append(-linear / (2 * square))
     fitted = [constant + linear * place + square * place * place for place in places]
     return max(fitted) - min(fitted)
-
-
-def det3(matrix):
-    (a, b, c), (d, e, f), (g, h, i) = matrix
-    return a * (e * i - f * h) - b * (d * i - f * g) + c * (d * h - e * g)
 
 
 def settled_ripple(times, amplitudes, start):

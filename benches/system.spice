@@ -57,7 +57,7 @@ cfine_cosine FINE_COSINE_LOAD 0 1p
 * XSPICE lowers trtol to 1 for the whole circuit, which doubles the steps on every clock edge.
 * ngspice's own default of 7 is restored.
 set xtrtol=7
-save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply) v(since) v(done) v(xtop.bias_ok) v(xtop.xcore.cut)
+save v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply) v(since) v(done)
 stop when v(done) > 0.5
 run
 rusage all
@@ -65,5 +65,5 @@ let crystal_hz = $&fs * (1 + $&c1 / (2 * ($&c0 + 8e-12)))
 let ripple_window_s = $&window
 print crystal_hz ripple_window_s
 set filetype=binary
-write system.raw
+write system.raw v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply)
 .endc

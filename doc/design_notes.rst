@@ -241,8 +241,9 @@ envelope still approaches its regulated level with a time constant of about 19 u
 that approach counted as ripple (6.28% at ss_085C_1v62). ``benches/system.py`` now fits a sine to
 each cycle and reads the ripple over the last 15 us (25 MHz) or 20 us (10 MHz) of the run. What is
 left of the approach there counts whole in the ripple, and the bench prints its share as
-``drift_pct``. The coarse step went from T/50 to T/25 at the same time. At tt (10 MHz) the two
-steps gave -32.3 and -32.5 ppm, 50.56 and 50.42% duty, 0.44 and 0.42% ripple, for 502 and 402 s.
+``drift_pct``. The coarse step went from T/50 to T/25 at the same time. Two ``signoff sim`` runs
+of ``system_10m`` at tt, on the banks of 18 um units and a 30 us window, gave -32.3 and -32.5 ppm,
+50.56 and 50.42% duty, 0.44 and 0.42% ripple, for 502 and 402 CPU-seconds.
 
 Power-up data ended a rounding short of its stop
 ------------------------------------------------
@@ -259,3 +260,12 @@ as 7.15 pF at ff_n40C_1v98 and 7.06 pF at slow and cold with low passives, under
 limit, while the running load peaked at 8.29 pF at the specification's corners. The MIM units
 went from 18 to 18.6 um, which adds about 0.22 pF of load, and the pitch and outline stayed.
 
+The start-up kick read 0.75 uV instead of 1 uV
+----------------------------------------------
+
+The start-up bench sets its kick from the AC figure for 1 uV at the gate, but the run read 0.75 uV.
+While the arm is open, the bench switch's off resistance (1e12 ohm) lets XO's swing at enable
+charge C1, so the arm closes with a step of about half a millivolt across it. That step rings the
+crystal by about 0.24 uV in sine phase, against the sine kick. The kick is now a whole number of
+cosine periods, which adds in quadrature to that ring whatever its sign, and the run reads
+1.01 uV. The leak itself is still in ``benches/crystal.spice``.

@@ -22,13 +22,18 @@ def driven(frequency, steps, c0, points=100, cycles=60):
             moment = count / (frequency * points)
             count += 1
             across = current * (total.real * math.sin(omega * moment) + total.imag * math.cos(omega * moment))
-            gate = 0.55 + vpp / 2 * math.sin(omega * moment + 0.3)
-            columns["time"].append(moment)
-            columns["v(carrier)"].append(math.sin(omega * moment))
-            columns["v(envelope)"].append(current)
-            columns["v(xi)"].append(gate)
-            columns["v(xo)"].append(gate - across)
+            sample(columns, omega, moment, current, vpp, across)
     return columns
+
+
+def sample(columns, omega, moment, current, vpp, across):
+    """One time point of the driven bench's saved vectors."""
+    gate = 0.55 + vpp / 2 * math.sin(omega * moment + 0.3)
+    columns["time"].append(moment)
+    columns["v(carrier)"].append(math.sin(omega * moment))
+    columns["v(envelope)"].append(current)
+    columns["v(xi)"].append(gate)
+    columns["v(xo)"].append(gate - across)
 
 
 def magnitude_with_c0(frequency, resistance, load, c0):
@@ -123,12 +128,7 @@ def looped(frequency, tau, finals=(60.0, 100.0, 140.0, 180.0, 220.0), hold=60e-6
             since = index / (frequency * points)
             value = final if lag is None else final + (start - final) * math.exp(-since / lag)
             across = current * (-value * math.sin(omega * moment) + reactance * math.cos(omega * moment))
-            gate = 0.55 + vpp / 2 * math.sin(omega * moment + 0.3)
-            columns["time"].append(moment)
-            columns["v(carrier)"].append(math.sin(omega * moment))
-            columns["v(envelope)"].append(current)
-            columns["v(xi)"].append(gate)
-            columns["v(xo)"].append(gate - across)
+            sample(columns, omega, moment, current, vpp, across)
     return columns
 
 

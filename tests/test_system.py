@@ -165,3 +165,15 @@ def test_system_cycle_amplitude_of_a_coarse_sine():
 def test_system_trend_span_of_a_ramp():
     places = [index * 1e-6 for index in range(50)]
     assert system.trend_span(places, [1 + 0.02 * place / places[-1] for place in places]) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_system_trend_span_of_a_bend_in_either_direction():
+    places = [index * 1e-6 for index in range(41)]
+    for sign in (1, -1):
+        values = [1 + sign * 0.03 * (1 - ((place - 20e-6) / 20e-6) ** 2) for place in places]
+        assert system.trend_span(places, values) == pytest.approx(0.03, rel=1e-6)
+
+
+def test_system_trend_span_of_two_times_fails():
+    with pytest.raises(MeasureError, match="singular"):
+        system.trend_span([0.0, 0.0, 1e-6, 1e-6], [1.0, 1.0, 1.1, 1.1])
