@@ -5,8 +5,9 @@ LAYOUT := $(wildcard layout/*.py)
 CORE_SCHEMATIC := spice/haaxo_amplifier.spice spice/haaxo_capacitors.spice spice/haaxo_regulator.spice spice/haaxo_bias.spice spice/haaxo_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
+SLOWEST := ss_085C_1v62
 
-.PHONY: all gds extracted picture sim test unit signoff crossings records clean
+.PHONY: all gds extracted picture sim test unit signoff crossings records model-parameters datasheet clean
 
 all: build/haaxo_control.vvp
 
@@ -28,10 +29,11 @@ build/extracted/haaxo_core_merged.spice: build/gds/haaxo_core.gds $(CORE_SCHEMAT
 picture: build/gds/haaxo_core.gds
 	$(PYTHON_EXE) layout/render.py
 
-# Whole oscillator at the typical corner, 25 MHz range
+# Whole oscillator at the typical corner, 25 MHz range, and the model at the slowest start-up
 sim: all extracted
 	$(SIGNOFF) sim signoff/haaxo.toml startup_tt --corner $(TYPICAL)
 	$(SIGNOFF) sim signoff/haaxo.toml system_25m --corner $(TYPICAL)
+	$(SIGNOFF) sim signoff/haaxo.toml model_25m --corner $(SLOWEST) --samples 0 -j 1 --out build/sim/model_25m
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -83,12 +85,24 @@ crossings: all extracted
 	echo "$$failed crossing runs failed"; test $$failed -eq 0
 
 records: all extracted
-	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=180
-	$(SIGNOFF) sim benches/records.toml handover --corner ss_085C_1v62 --at r1=240
-	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL)
-	$(SIGNOFF) sim benches/records.toml quiet_bias --corner $(TYPICAL)
-	$(SIGNOFF) sim benches/records.toml loop_step_25m --corner ss_085C_1v62 --samples 0 -j 1
-	$(SIGNOFF) sim benches/records.toml loop_step_10m --corner ss_085C_1v62 --samples 0 -j 1
+	$(SIGNOFF) sim benches/records.toml handover --corner $(SLOWEST) --at r1=180 --out build/records/handover_180
+	$(SIGNOFF) sim benches/records.toml handover --corner $(SLOWEST) --at r1=240 --out build/records/handover_240
+	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL) --out build/records/quiet_crystal
+	$(SIGNOFF) sim benches/records.toml quiet_bias --corner $(TYPICAL) --out build/records/quiet_bias
+	$(SIGNOFF) sim benches/records.toml loop_step_25m --corner $(SLOWEST) --samples 0 -j 1 --out build/records/loop_step_25m
+	$(SIGNOFF) sim benches/records.toml loop_step_10m --corner $(SLOWEST) --samples 0 -j 1 --out build/records/loop_step_10m
+	$(SIGNOFF) sim benches/records.toml model_records --corner $(SLOWEST) --samples 0 -j 1 --out build/records/model_records
+	$(SIGNOFF) sim benches/records.toml noise_25m --corner $(TYPICAL) --samples 0 -j 1 --out build/records/noise_25m
+
+# The model's parameters at the typical corner, for the logic's bench
+model-parameters: all extracted
+	$(SIGNOFF) sim benches/records.toml model_parameters --corner $(TYPICAL) --samples 0 -j 1 --out build/records/model_parameters
+
+# Datasheet tables and plots, from a whole signoff run of each configuration and the records above
+RUN ?= build/signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN)/haaxo $(RUN)/haaxo_core build/records/noise_25m build/records/loop_step_25m \
+	  build/records/loop_step_10m
 
 clean:
 	rm -rf build spec

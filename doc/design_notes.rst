@@ -269,3 +269,27 @@ charge C1, so the arm closes with a step of about half a millivolt across it. Th
 crystal by about 0.24 uV in sine phase, against the sine kick. The kick is now a whole number of
 cosine periods, which adds in quadrature to that ring whatever its sign, and the run reads
 1.01 uV. The leak itself is still in ``benches/crystal.spice``.
+
+CLOCK_READY came back after a short flag dip
+--------------------------------------------
+
+The logic's bench found that a dip of ``amp_ok`` shorter than a clock, or one that the
+synchroniser missed, dropped CLOCK_READY and then let it rise again while the phase was still
+READY. A ready clock must not see that. The control took the lost flag straight from ``amp_ok``,
+but the sequence only from the synchronised flag. A low ``amp_ok`` now clears both synchroniser
+stages at once, and boost and CLOCK_READY follow the synchronised flag, so any dip restarts the
+sequence. CLOCK_READY is also gated by the reset itself, which keeps it low at time zero whatever
+the registers hold. The bench now has a 5 ns dip while ready. The RTL as it stood fails it with
+2818 failed checks, and the present RTL passes with none.
+
+The model's flag never fell
+---------------------------
+
+The model's first block run read the flag's fall from the same ramp as the cut, which comes down
+at 0.24 Vpp a microsecond (25 MHz). AMP_OK fell only microseconds after the gate had reached zero,
+because the flag lags the gate by more than the cut does, so the model took a fall threshold of
+zero and its flag could never drop. The logic's bench then could not lose the flag through a lossy
+crystal. ``benches/model.py`` now reads the fall in a block run of its own: the gate held at 1.25
+times the rising threshold until the flag is up, then brought down at 0.02 Vpp a microsecond. At
+tt_027C_1v80 (25 MHz) the flag rises at 0.324 Vpp and falls at 0.212 Vpp, 0.32 of the regulated
+amplitude.

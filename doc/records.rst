@@ -344,3 +344,63 @@ boost on at the enabled operating point, 400.6 uA at tt (``startup_tt``, printed
 ``enabled_ua``); with no crystal the supply stays within it. The runt at EN comes from the squarer
 coming out of its disabled state before its input bias has settled; CLOCK_READY is low then, so a
 user who gates the clock with it never sees the runt.
+
+The model against the transistors
+---------------------------------
+
+The model was checked once against the transistor start-up at tt_027C_1v80 (25 MHz, C1 = 5 fF,
+R1 = 60 ohm, from 1 uV at the gate). Both runs were made with ``signoff sim`` on the working tree
+that became the commit after ca0f119, the transistor run as
+``signoff sim signoff/haaxo.toml startup_tt --corner tt_027C_1v80 --samples 0 -j 1`` (about 10
+CPU-minutes) and the model as the bench ``model_25m`` at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors (``startup_tt``)
+     - Model (``model_25m``)
+     - Difference
+   * - Envelope time constant, first e-folds
+     - 43.25 us (42.89 us from the AC figure)
+     - 43.14 us
+     - -0.3%
+   * - Enable to CLOCK_READY
+     - 0.711 ms
+     - 0.640 ms
+     - -0.071 ms
+
+The e-fold times agree to 0.3%. The transistor run's time to CLOCK_READY is a late bound, because
+it takes the growth past the checked e-folds at T/6.7, which slows the envelope by about 18% and
+puts CLOCK_READY about 50 us late by its own estimate. Most of the 71 us is that.
+
+Start-up against R1, model
+--------------------------
+
+``make records`` runs ``model_records`` at ss_085C_1v62, the slowest-starting corner of CI
+(model_25m gives 0.772 ms there against 0.599 to 0.670 ms at the other three). It makes the block
+runs once and then runs the model from 1 uV at the gate for each R1 of a 25 MHz crystal with
+C1 = 5 fF and C0 = 3 pF, to CLOCK_READY or to 4 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1 (ohm)
+     - 20
+     - 60
+     - 120
+     - 180
+     - 240
+   * - Enable to CLOCK_READY (ms)
+     - 0.691
+     - 0.772
+     - 0.945
+     - 1.248
+     - none within 4 ms
+
+The crystal of the design review with three times its nominal R1 (180 ohm) is ready in 1.25 ms,
+inside the 2 ms of the specification. At 240 ohm, four times the nominal R1, the amplitude
+compresses at 0.331 Vpp with boost on, under the flag's rise at 0.385 Vpp at that corner, so the
+flag never rises and CLOCK_READY never comes. The specification asks for four times R1 only as
+abs(Rneg) at small signal, which the ``rneg_25m`` row meets (315 ohm at this corner); the large
+signal leaves less. We ran no other corner.

@@ -1,8 +1,8 @@
 // The start-up sequencer of the oscillator. Out of reset every boost unit is on (in reset all are
 // off), and once the amplitude flag has been seen for COUNT_CYCLES cycles of the squared clock the
 // units step off one per STEP_CYCLES cycles; HOLD_CYCLES later clock_ready rises. If the flag drops
-// at any time, boost returns and clock_ready falls at once, without waiting for a clock, and the
-// sequence starts again.
+// at any time, even for less than a clock, it clears the synchroniser at once, so boost returns and
+// clock_ready falls without waiting for a clock, and the sequence starts again.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +30,7 @@ module haaxo_control #(
   } phase_t;
 
   logic reset_n;
+  logic flag_reset_n;
   logic [1:0] flag_sync;
   logic flag;
   phase_t phase;
@@ -39,8 +40,13 @@ module haaxo_control #(
   assign reset_n = en & bias_ok;
 
   // Amplitude flag synchroniser
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) flag_sync <= '0;
+  // A low flag clears both stages, so that a dip shorter than a clock still restarts the sequence
+  // and cannot let clock_ready return while the phase is still READY. Its release only meets a
+  // zero in the second stage, so the first stage alone can go metastable, as in any synchroniser.
+  assign flag_reset_n = reset_n & amp_ok;
+
+  always_ff @(posedge clk or negedge flag_reset_n) begin
+    if (!flag_reset_n) flag_sync <= '0;
     else flag_sync <= {flag_sync[0], amp_ok};
   end
 
@@ -91,9 +97,9 @@ module haaxo_control #(
     end
   end
 
-  // A lost flag acts before the synchroniser, since the clock may be dying with the amplitude.
-  // Boost is held off in reset, so that no unit gate is left near PBIAS while EN is low.
-  assign boost = reset_n ? (boost_held | {BOOST_UNITS{~amp_ok}}) : '0;
-  assign clock_ready = (phase == READY) & amp_ok;
+  // A lost flag acts through the synchroniser's clear, since the clock may be dying with the
+  // amplitude. Boost is held off in reset, so that no unit gate is left near PBIAS while EN is low.
+  assign boost = reset_n ? (boost_held | {BOOST_UNITS{~flag}}) : '0;
+  assign clock_ready = reset_n & (phase == READY) & flag;
 
 endmodule
