@@ -56,9 +56,9 @@ bproduct product 0 v=(v(xi)-v(xo))*v(carrier)
 .csparam drive1={drive1} drive2={drive2} drive3={drive3} drive4={drive4} drive5={drive5}
 .control
 save v(xi) v(xo) v(carrier) v(envelope) v(product)
-* Steps of T/30. Trapezoidal integration keeps a reactance within (w h)^2/12 of its value, 0.4%,
+* Steps of T/25. Trapezoidal integration keeps a reactance within (w h)^2/12 of its value, 0.5%,
 * which goes into the load reading. The in-phase part that gives |Rneg| is not damped by it.
-let step = 1 / (30 * $&freq)
+let step = 1 / (25 * $&freq)
 let ends = vector(5)
 let ends[0] = $&end1
 let ends[1] = $&end2

@@ -769,6 +769,10 @@ def characterise(folder, header, netlist, vdd, crystal, name):
     return figures, operating
 
 
+class Unmeasured(MeasureError):
+    """A regulated reading that the run cannot make, as distinct from a failed simulation."""
+
+
 def drive_levels(current, frequency):
     """PWL points of the drive envelope: levels at DRIVE_SHARES of current, each starting on a carrier peak."""
     period = 1 / frequency
@@ -794,7 +798,10 @@ def driven_amplitude(folder, common, crystal, current):
     _, steps, _ = read_steps(read_raw(os.path.join(folder, "driven.raw")), crystal["r1"], crystal["c0"], READ_S)
     if len(steps) != len(DRIVE_SHARES):
         raise MeasureError(f"{len(steps)} driven levels read, not {len(DRIVE_SHARES)}")
-    low, high, share = bracket(steps, crystal["r1"])
+    try:
+        low, high, share = bracket(steps, crystal["r1"])
+    except MeasureError as error:
+        raise Unmeasured(str(error)) from None
     return low["vpp"] + share * (high["vpp"] - low["vpp"]), steps
 
 
@@ -815,41 +822,51 @@ def bench(name):
 
     output, rows = model_case(folder, image, parameters, crystal, name, REGULATE_S[name], HOLD_S[name], LIMIT_S[name])
     ready, step_at = output["clock_ready_s"], output.get("step_at_s")
-
-    # Start-up first, so that the log keeps it when a later reading fails
-    print_figures({"startup_ms": 1e3 * ready})
     if step_at is None:
         raise MeasureError("the model printed no step_at_s")
-    vpp_model, drift = settled_level(rows, ready, step_at, 1)
-    current, _ = settled_level(rows, ready, step_at, 2)
-    if abs(drift) > 0.01:
-        raise MeasureError(f"the model's envelope drifts {100 * drift:.3g}% before the step")
-    loop_pct, _, loop_final = overshoot([row[0] for row in rows], [row[1] for row in rows], step_at,
-                                        step_at - SETTLED_SHARE * (step_at - ready))
     write_envelope(os.path.join(folder, f"model_{name}_envelope.txt"), [row for row in rows if row[0] <= ready + 20e-6])
-
-    common = COMMON.format(header=header, netlist=netlist, buffer=kit_cell("sky130_fd_sc_hd__buf_1"),
-                           range_volts=vdd * crystal["range"])
-    vpp_transistor, steps = driven_amplitude(folder, common, crystal, current)
-
     result = {
-        "vpp_error_pct": abs(100 * (vpp_model - vpp_transistor) / vpp_transistor),
-        "vpp_model_v": vpp_model,
-        "vpp_transistor_v": vpp_transistor,
-        "loop_overshoot_pct": loop_pct,
-        "loop_excursion_pct": 100 * (loop_final / vpp_model - 1),
+        "startup_ms": 1e3 * ready,
         "tau_us": 1e6 * early_growth(rows, figures["arm_release_time"]),
-        "drive_ua": 1e6 * current,
         "flag_rise_vpp": figures["flag_rise_vpp"],
         "flag_fall_vpp": figures["flag_fall_vpp"],
         "regulator_delay_us": 1e6 * figures["regulator_delay"],
         "bias_ok_delay_us": 1e6 * figures["bias_ok_delay"],
         "release_us": 1e6 * figures["arm_release_time"],
     }
+
+    # A regulated reading that cannot be made leaves its figures out, and signoff fails their rows
+    # for want of a value, while the start-up figure still stands.
+    try:
+        result.update(regulated(folder, header, netlist, vdd, crystal, rows, ready, step_at))
+    except Unmeasured as error:
+        print(f"# no vpp_error_pct or loop_overshoot_pct: {error}")
+    print_figures(result)
+
+
+def regulated(folder, header, netlist, vdd, crystal, rows, ready, step_at):
+    """The model's settled amplitude and loop overshoot, and the transistors' amplitude on the driven bench."""
+    vpp_model, drift = settled_level(rows, ready, step_at, 1)
+    current, _ = settled_level(rows, ready, step_at, 2)
+    if abs(drift) > 0.01:
+        raise Unmeasured(f"the model's envelope drifts {100 * drift:.3g}% before the step")
+    loop_pct, _, loop_final = overshoot([row[0] for row in rows], [row[1] for row in rows], step_at,
+                                        step_at - SETTLED_SHARE * (step_at - ready))
+    common = COMMON.format(header=header, netlist=netlist, buffer=kit_cell("sky130_fd_sc_hd__buf_1"),
+                           range_volts=vdd * crystal["range"])
+    vpp_transistor, steps = driven_amplitude(folder, common, crystal, current)
+    result = {
+        "vpp_error_pct": abs(100 * (vpp_model - vpp_transistor) / vpp_transistor),
+        "vpp_model_v": vpp_model,
+        "vpp_transistor_v": vpp_transistor,
+        "loop_overshoot_pct": loop_pct,
+        "loop_excursion_pct": 100 * (loop_final / vpp_model - 1),
+        "drive_ua": 1e6 * current,
+    }
     for number, one in enumerate(steps, 1):
         result[f"driven{number}_vpp"] = one["vpp"]
         result[f"driven{number}_rneg"] = one["rneg"]
-    print_figures(result)
+    return result
 
 
 def records():

@@ -1,8 +1,8 @@
 Haaxo power-up: supply ramp with EN tied to VDD, then EN low and high again
-.param fs=25e6 c1=5f r1=60 c0=3p ramp=10u disable=70u enable=80u stop=140u
+.param fs=25e6 c1=5f r1=60 c0=3p ramp=10u disable=50u enable=60u stop=100u
 * The crystal starts to oscillate at the enable edge, and from then on the steps follow its period,
-* so each window is held to 60 us, under the 100 us limit, against settling of 11 to 14 us at the
-* four corners. A bias slower than 60 us fails as unsettled.
+* so each window is held to 40 us, under the 100 us limit, against settling of 11 to 14 us at the
+* four corners. A bias slower than 40 us fails as unsettled.
 
 .include ../spice/haaxo_top.spice
 xtop XI XO IBIAS EN RANGE CLK CLOCK_READY VDD 0 haaxo_top

@@ -20,6 +20,7 @@ from waveform import MeasureError, column, envelope, read_log_figures, read_raw 
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ss_085C_1v62", "ff_085C_1v98")
 TYPICAL = CORNERS[0]
+MODEL_ENVELOPE = "model_25m_envelope.txt"
 LOOP_CORNER = "ss_085C_1v62"
 LOOP_MEAN_CYCLES = 16
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -461,11 +462,11 @@ def startup_plot(runs):
         model_folder, model_path = runs.bench("model_25m", TYPICAL)
     except MeasureError:
         model_folder = model_path = None
-    files = sorted(name for name in os.listdir(model_path) if "envelope" in name) if model_path else []
-    if len(files) > 1:
-        raise MeasureError(f"{relative(model_path)} holds more than one envelope file: {', '.join(files)}")
-    if files:
-        model_time, model_vpp = read_model_envelope(os.path.join(model_path, files[0]))
+    # benches/model.py writes this file for the datasheet, beside its own fuller envelope
+    envelope = os.path.join(model_path, MODEL_ENVELOPE) if model_path else None
+    with_model = bool(envelope and os.path.exists(envelope))
+    if with_model:
+        model_time, model_vpp = read_model_envelope(envelope)
         axes.semilogy(1e3 * model_time, model_vpp, "--", label="model (model_25m)")
         used.append(model_folder)
     else:
@@ -481,7 +482,7 @@ def startup_plot(runs):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower right")
     figure.tight_layout()
-    return save(figure, "datasheet_startup.png"), used, bool(files), figures
+    return save(figure, "datasheet_startup.png"), used, with_model, figures
 
 
 def amplitude_plot(runs):

@@ -293,3 +293,24 @@ crystal. ``benches/model.py`` now reads the fall in a block run of its own: the 
 times the rising threshold until the flag is up, then brought down at 0.02 Vpp a microsecond. At
 tt_027C_1v80 (25 MHz) the flag rises at 0.324 Vpp and falls at 0.212 Vpp, 0.32 of the regulated
 amplitude.
+
+The first whole CI with the model ran over its CPU budget
+---------------------------------------------------------
+
+With the model benches, the logic's flow and the two new faults, ``.ci/run`` took 149.5
+CPU-minutes of user time and 1.7 of system time, 151.2 in all, over the budget of 150. The driven benches now step at T/25 instead of T/30, which moves the
+load reading by about 0.5% (``cload_run_25m`` at ss_n40C_1v62 from 8.57 to 8.61 pF, ``vpp_25m``
+from 0.653 to 0.650 Vpp in single ``signoff sim`` runs), and the power-up bench holds each window
+for 40 us instead of 80 and 100 us, which left its figures unchanged at ss_n40C_1v62 (13.6 us and
+11.5 mV). The two together take about 17% off the driven runs and 44% off the power-up runs.
+
+The planted amplifier fault gave an error, not a figure
+-------------------------------------------------------
+
+With the transconductor at a tenth of its width, the model's CLOCK_READY came at 2.21 ms at
+ss_085C_1v62, but the bench then stopped on a reading after it: the weaker amplifier leaves the
+envelope still rising when the reference step comes, and at the other corners the driven levels,
+placed by the model's current, no longer bracket R1. signoff counts a run that ends in an error as
+giving no value, so the fault was not caught. ``benches/model.py`` now leaves out the regulated
+figures it cannot read, with a line saying why, and keeps the start-up figure. Their rows then
+fail for want of a value. The fault now reads 2.21 ms at ss_085C_1v62 against the limit of 2 ms.

@@ -306,7 +306,7 @@ def startup_run(base, model=None):
     if model is not None:
         model_place = folder / "spec" / "model_25m" / "tt_027C_1v80"
         model_place.mkdir(parents=True)
-        (model_place / "envelope.csv").write_text(model)
+        (model_place / datasheet.MODEL_ENVELOPE).write_text(model)
     return str(folder)
 
 
