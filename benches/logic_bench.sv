@@ -44,6 +44,12 @@ module sequence_checker #(
     $display("FAILED %0s.%0s at %0.3f ns", NAME, check, $realtime);
   endtask
 
+  // Counts for benches/logic_bench.py, with the bench's own failed checks added
+  task automatic report(input int bench_failures);
+    $display("failures = %0d", failures + bench_failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+  endtask
+
   function automatic logic [7:0] units_on(input int edges);
     int stepped;
     if (edges < FirstStep) return 8'hff;
@@ -253,9 +259,7 @@ module logic_bench_model;
 
   initial begin
     model_run();
-    failures += model_check.failures;
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", model_check.unknown_outputs);
+    model_check.report(failures);
     $finish;
   end
 
@@ -409,9 +413,7 @@ module logic_bench_direct;
 
   initial begin
     direct_run();
-    failures += direct_check.failures;
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", direct_check.unknown_outputs);
+    direct_check.report(failures);
     $finish;
   end
 

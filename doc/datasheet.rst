@@ -11,7 +11,10 @@ amplifier on enable and raises CLOCK_READY once the amplitude has been flagged, 
 over to regulation.
 
 The results, the plots and the noise estimate below are written by ``doc/datasheet.py`` from
-signoff runs, and each names the runs it came from.
+signoff runs, and each names the runs it came from. In this revision the results come from the CI
+run of commit 99eeaa2 on 2026-12-25, made on a fresh clone whose out folders were
+``../ci/main/build/signoff/haaxo`` and ``../ci/main/build/signoff/haaxo_core``, and the loop step
+and the noise estimate from the records runs named below.
 
 Block diagram
 -------------
@@ -206,7 +209,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 phase noise below is an estimate from ``.noise`` at one operating point, not a simulation of the
 oscillating circuit. It is made in the 25 MHz range at tt_027C_1v80 by ``benches/noise_25m.sp``::
 
-    signoff sim benches/records.toml noise_25m --corner tt_027C_1v80 --samples 0 -j 1 --out build/datasheet/noise
+    signoff sim benches/records.toml noise_25m --corner tt_027C_1v80 --samples 0 -j 1 --out build/records/noise_25m
 
 The deck first runs the oscillator with the crystal at R1 = 60 ohm until the amplitude has
 settled, and reads the regulated amplitude, the power in R1 and the mean of the PMOS bias. It
@@ -264,10 +267,13 @@ Known limits
 - For the same reason the driven bench reads the regulated amplitude 9 to 24% above what the
   closed loop settles to. The vpp rows pass on the driven readings, and the system benches give
   the closed-loop amplitude.
-- At the crossing of fast process, -40 C and 1.98 V, the 25 MHz driven bench gives no figure,
-  because its fine steps lie just over its own bound apart. The other benches meet every row
-  there (``doc/records.rst``).
-- Rows whose model or logic runs are not yet built stay open until they are.
+- The model holds the specification's start-up rows at every corner, but the large signal leaves
+  less margin than the small-signal abs(Rneg). At ss_085C_1v62 a 25 MHz crystal of 240 ohm, four
+  times the nominal R1, compresses at 0.331 Vpp with boost on, under the flag's rise, and never
+  reaches CLOCK_READY in the model. 180 ohm is ready in 1.25 ms (``doc/records.rst``).
+- The logic's power comes from OpenROAD's ``report_power`` on the routed logic at the typical
+  Liberty corner, with the activity of a model run from the flag's rise to CLOCK_READY, the busiest
+  stretch. It is an upper bound for steady running.
 
 Every open item, as ``signoff/pending`` stands when the tables were written:
 
@@ -279,10 +285,14 @@ Where the figures come from
 The results table, the start-up and amplitude plots, duty and power come from one ``signoff run``
 of ``signoff/haaxo.toml``, and the area from ``signoff/haaxo_core.toml``, which also holds the
 core's DRC, LVS and extraction. The loop step and the noise estimate are recorded runs outside
-CI (``benches/records.toml``). ``make datasheet`` runs the generator on those out folders::
+CI (``benches/records.toml``, run by ``make records``). ``make datasheet`` runs the generator on
+those out folders::
 
-    python3 doc/datasheet.py build/signoff/haaxo build/signoff/haaxo_core build/datasheet/noise \
-        build/datasheet/loop_step_25m build/datasheet/loop_step_10m
+    python3 doc/datasheet.py build/signoff/haaxo build/signoff/haaxo_core build/records/noise_25m \
+        build/records/loop_step_25m build/records/loop_step_10m
+
+``make datasheet RUN=FOLDER`` takes the two configurations' runs from FOLDER instead of
+``build/signoff``, for example the out folder of a CI run.
 
 A figure comes from the first folder on the command line that holds it. The generator stops
 with a message when a folder, a raw file or a values file is missing or cannot be read, rather

@@ -83,7 +83,11 @@ stayed under 12 mV through every power-up, and the flag rose at every crossing.
 
 One run gave no figure. At ff_n40C_1v98 the 25 MHz driven bench's fine steps lay 0.0216 Vpp
 apart around R1 (abs(Rneg) falls from 117 to 57 ohm between them), over the bench's own bound of
-0.02 Vpp, so it refused to interpolate. It stays listed in ``signoff/pending``.
+0.02 Vpp, so it refused to interpolate. After the driven benches went from T/30 to T/25 (commit
+99eeaa2), we ran that one bench again at that crossing
+(``signoff sim benches/records.toml amplitude_25m --corner ff_n40C_1v98 --samples 0 -j 1``). Its
+fine steps lay 0.0195 Vpp apart around R1, just inside the bound, and it gave 0.628 Vpp and a
+running load of 7.88 pF, inside both windows. The other crossing runs were not repeated at T/25.
 
 An earlier pass, with 18 um MIM units, read the 10 MHz load at zero amplitude as 7.15 pF at
 ff_n40C_1v98 and 7.06 pF at slow and cold with low passives, under the limit. The units went to
@@ -352,7 +356,8 @@ The model was checked once against the transistor start-up at tt_027C_1v80 (25 M
 R1 = 60 ohm, from 1 uV at the gate). Both runs were made with ``signoff sim`` on the working tree
 that became the commit after ca0f119, the transistor run as
 ``signoff sim signoff/haaxo.toml startup_tt --corner tt_027C_1v80 --samples 0 -j 1`` (about 10
-CPU-minutes) and the model as the bench ``model_25m`` at the same corner.
+CPU-minutes) and the model as the bench ``model_25m`` at the same corner. The CI run of commit
+99eeaa2 gave the same model figures to the last digit, and 0.711 ms and 43.25 us on transistors.
 
 .. list-table::
    :header-rows: 1
