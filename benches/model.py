@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from amplitude import bracket, read_steps  # noqa: E402
 from startup import kit_cell, simulate  # noqa: E402
 from waveform import (MeasureError, average, column, crossings, growth, interpolate, print_figures,  # noqa: E402
-                      read_log_figures, read_raw, run, settle, supply_volts)
+                      read_log_figures, read_raw, read_wrdata, run, settle, supply_volts)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -78,7 +78,6 @@ GROWTH_FROM = 3.0
 GROWTH_TO = 150.0
 SETTLED_SHARE = 0.2
 FINAL_SHARE = 0.125
-ENVELOPE_KEEP = 4
 
 COMMON = """.include {header}
 .include {netlist}
@@ -112,6 +111,7 @@ set num_threads=1
 set filetype=binary
 * The nested sweep's scale restarts, so this one goes out as text
 set wr_singlescale
+set wr_vecnames
 dc vxi {gate_first} {gate_last} {gate_step} vxo {drain_first} {drain_last} {drain_step}
 wrdata amplifier.txt i(vxi) i(vxo)
 dc vxo {drain_first} {drain_last} {drain_step}
@@ -282,27 +282,6 @@ def vector(columns, name, count):
 
 
 # Extraction from block runs
-
-def read_sweep(path, count):
-    """The two current columns of a nested DC sweep written by wrdata (sweep, i(vxi), i(vxo) a line)."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if len(rows) != count:
-        raise MeasureError(f"{path} holds {len(rows)} points, not {count}")
-    first, second = [], []
-    for number, row in enumerate(rows, 1):
-        if len(row) != 3:
-            raise MeasureError(f"{path} line {number} has {len(row)} fields, not 3")
-        try:
-            first.append(float(row[1]))
-            second.append(float(row[2]))
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numbers") from None
-    return first, second
-
 
 def unit_currents(on, off, boost_units):
     """Current of one load unit from the XO pin current with boost on and off: on - off = boost_units units."""
@@ -669,14 +648,6 @@ def run_model(image, parameters, crystal, envelope, limit, regulate=0.0, hold=0.
     return read_output(done.stdout)
 
 
-def write_envelope(path, rows):
-    """The datasheet's start-up plot: every ENVELOPE_KEEP-th cycle, time in us and gate Vpp."""
-    with open(path, "w") as handle:
-        handle.write("time_us gate_vpp_v clock_ready\n")
-        for row in rows[::ENVELOPE_KEEP]:
-            handle.write(f"{row[0] * 1e6:.4f} {row[1]:.6g} {int(row[5])}\n")
-
-
 # Block runs
 
 def environment():
@@ -705,7 +676,8 @@ def characterise(folder, header, netlist, vdd, crystal, name):
     if missing:
         raise MeasureError(f"no {', '.join(missing)} in {log}")
     count = len(gates) * len(drains)
-    xi_current, xo_current = read_sweep(os.path.join(folder, "amplifier.txt"), count)
+    amplifier = read_wrdata(os.path.join(folder, "amplifier.txt"), rising=False)
+    xi_current, xo_current = vector(amplifier, "i(vxi)", count), vector(amplifier, "i(vxo)", count)
     on = vector(read_raw(os.path.join(folder, "units_on.raw")), "i(vxo)", len(drains))
     off = vector(read_raw(os.path.join(folder, "units_off.raw")), "i(vxo)", len(drains))
     units_current = unit_currents(on, off, UNITS["units_boost"])
@@ -824,7 +796,6 @@ def bench(name):
     ready, step_at = output["clock_ready_s"], output.get("step_at_s")
     if step_at is None:
         raise MeasureError("the model printed no step_at_s")
-    write_envelope(os.path.join(folder, f"model_{name}_envelope.txt"), [row for row in rows if row[0] <= ready + 20e-6])
     result = {
         "startup_ms": 1e3 * ready,
         "tau_us": 1e6 * early_growth(rows, figures["arm_release_time"]),

@@ -36,8 +36,10 @@ def run(main):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_wrdata(path):
-    """Columns of a file from ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+def read_wrdata(path, rising=True):
+    """Columns of a file from ngspice's wrdata with wr_singlescale and wr_vecnames set.
+
+    The first column must rise, unless rising is false (a nested sweep restarts its scale)."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -59,7 +61,7 @@ def read_wrdata(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns[names[0]]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    if rising and any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return columns
 

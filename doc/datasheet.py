@@ -20,7 +20,7 @@ from waveform import MeasureError, column, envelope, read_log_figures, read_raw 
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ss_085C_1v62", "ff_085C_1v98")
 TYPICAL = CORNERS[0]
-MODEL_ENVELOPE = "model_25m_envelope.txt"
+MODEL_ENVELOPE = "model_25m.envelope"
 LOOP_CORNER = "ss_085C_1v62"
 LOOP_MEAN_CYCLES = 16
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -292,7 +292,9 @@ def period_amplitudes(time, values, frequency, start, end, samples=PERIOD_SAMPLE
     """(centres, peak-to-peak) of the fundamental in each whole period from start to end.
 
     Each period is resampled on a uniform grid and the line between its two ends is taken out, so
-    a drifting DC level does not count as swing.
+    a drifting DC level does not count as swing. waveform.fundamental reads the same figure from the
+    raw samples, but refuses a period of under 8 points, and the start-up run's coarse stretch holds
+    about 7.
     """
     time, values = numpy.asarray(time, float), numpy.asarray(values, float)
     if time.size < 2 or time.size != values.size:
@@ -462,7 +464,7 @@ def startup_plot(runs):
         model_folder, model_path = runs.bench("model_25m", TYPICAL)
     except MeasureError:
         model_folder = model_path = None
-    # benches/model.py writes this file for the datasheet, beside its own fuller envelope
+    # The model's testbench writes it, one line a cycle from enable
     envelope = os.path.join(model_path, MODEL_ENVELOPE) if model_path else None
     with_model = bool(envelope and os.path.exists(envelope))
     if with_model:

@@ -124,7 +124,8 @@ with these motional parameters:
      - about 34 uW at 27 C and 49 uW at 85 C
 
 Because C2 equals C3, the voltage across the crystal is the gate's peak-to-peak swing, and the
-drive level is R1 (w (C0 + CL) Vpp)^2 / 2. The regulated amplitude rises with temperature, and at
+drive level is R1 (w (C0 + CL) Vpp)^2 / 2. The drive levels in the table are this formula at the
+design's regulated amplitude (0.62 Vpp at 27 C and 0.74 Vpp at 85 C), not a simulated figure. The regulated amplitude rises with temperature, and at
 the specification's ceiling of 0.9 Vpp the 25 MHz crystal would take 73 uW, so we ask for a
 crystal rated 100 uW. With the boost off, abs(Rneg) at the pins is at least four times these R1
 (rows ``rneg_10m`` and ``rneg_25m``). A crystal whose R1 has grown to three times its nominal

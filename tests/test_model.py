@@ -18,25 +18,6 @@ VDD = 1.8
 
 # Block-run extraction
 
-def test_sweep_file_is_read_in_order(tmp_path):
-    path = tmp_path / "amplifier.txt"
-    path.write_text("0.1 -1e-6 2e-6\n0.2 -2e-6 3e-6\n")
-    assert model.read_sweep(str(path), 2) == ([-1e-6, -2e-6], [2e-6, 3e-6])
-
-
-@pytest.mark.parametrize("text", ["0.1 -1e-6 2e-6\n", "0.1 -1e-6\n0.2 -2e-6 3e-6\n", "0.1 x 2e-6\n0.2 -2e-6 3e-6\n"])
-def test_short_or_garbled_sweep_fails(tmp_path, text):
-    path = tmp_path / "amplifier.txt"
-    path.write_text(text)
-    with pytest.raises(MeasureError):
-        model.read_sweep(str(path), 2)
-
-
-def test_missing_sweep_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        model.read_sweep(str(tmp_path / "none.txt"), 2)
-
-
 def test_unit_current_is_the_boost_difference_over_its_units():
     assert model.unit_currents([90e-6, 80e-6], [10e-6, 20e-6], 8) == pytest.approx([10e-6, 7.5e-6])
     with pytest.raises(MeasureError):

@@ -164,6 +164,14 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text, words):
         waveform.read_wrdata(write(tmp_path / "data.txt", text))
 
 
+def test_read_wrdata_reads_a_restarting_scale_when_asked(tmp_path):
+    text = " v-sweep i(vxi)\n 0.1 -1e-6\n 0.2 -2e-6\n 0.1 -3e-6\n"
+    columns = waveform.read_wrdata(write(tmp_path / "data.txt", text), rising=False)
+    assert waveform.column(columns, "i(vxi)") == [-1e-6, -2e-6, -3e-6]
+    with pytest.raises(MeasureError, match="backwards"):
+        waveform.read_wrdata(write(tmp_path / "data.txt", text))
+
+
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         waveform.read_wrdata(str(tmp_path / "absent.txt"))
