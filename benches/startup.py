@@ -87,11 +87,9 @@ ven_in EN_IN 0 pwl(0 0 {enable} 0 {enable_end} {{vdd}})
 xbuffer_en EN_IN 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 
 * Arm and kick
-* The open switch's roff charges C1 while XO swings during enable, so the arm closes with a step
-* of about half a millivolt at tt, which rings it in sine phase. The kick is a whole number of
-* cosine periods, which adds in quadrature to that ring and whose two edges cancel.
+* The kick is a whole number of sine periods, so it starts and ends at zero.
 vconnect CONNECT 0 pwl(0 0 {close} 0 {connect} 1)
-bkick KICK 0 v={kick}*cos(2*pi*{fs}*(time-{connect}))*u(time-{connect})*u({kick_end}-time)
+bkick KICK 0 v={kick}*sin(2*pi*{fs}*(time-{connect}))*u(time-{connect})*u({kick_end}-time)
 
 * Fine steps
 * Sines at evenly spread phases, switched onto bare capacitors, hold the error control near T/36

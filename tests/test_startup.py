@@ -94,7 +94,7 @@ def test_negative_resistance_below_r1_fails():
 
 
 def test_kick_builds_the_start():
-    """The cosine burst, run through the motional arm with the circuit's net negative resistance."""
+    """The sine burst, run through an uncharged motional arm with the circuit's net negative resistance."""
     gate_ohm, rneg = 270.0, 450.0
     inductance, capacitance = startup.motional_inductance(), startup.CRYSTAL["c1"]
     volts = startup.kick_volts(gate_ohm, rneg)
@@ -102,7 +102,7 @@ def test_kick_builds_the_start():
     net = startup.CRYSTAL["r1"] - rneg
 
     def slope(moment, current, charge):
-        emf = volts * math.cos(omega * moment)
+        emf = volts * math.sin(omega * moment)
         return (emf - net * current - charge / capacitance) / inductance, current
 
     current = charge = moment = 0.0
@@ -118,3 +118,11 @@ def test_kick_builds_the_start():
         moment += step
     peak = math.hypot(current, omega * charge)
     assert 2 * peak * gate_ohm == pytest.approx(startup.START_V, rel=0.02)
+
+
+def test_kick_is_whole_sine_periods():
+    """A sine burst of whole periods ends at zero, so the kick leaves no step on the arm."""
+    periods = startup.KICK_S * FS
+    assert periods == pytest.approx(round(periods), abs=1e-9)
+    assert round(periods) >= 1
+    assert "sin(2*pi*{fs}*(time-{connect}))" in startup.TRAN_DECK
