@@ -40,7 +40,8 @@ itest xi xo dc 0 ac 1
 set num_threads=1
 op
 let pin_dc_v = v(xi)
-print pin_dc_v
+let ibias_v = v(ibias)
+print pin_dc_v ibias_v
 ac lin 1 $&fosc $&fosc
 let omega = 2*pi*$&fosc
 let z = v(xo) - v(xi)
