@@ -20,7 +20,12 @@ CRYSTALS = {
     "25m": {"fs": 25e6, "c1": 5e-15, "r1": 60.0, "c0": 3e-12, "range": 1},
 }
 START_VPP = 1e-6
-RECORD_RESISTANCES = (20, 60, 120, 180, 240)
+
+# Crystal losses for the records, as multiples of each range's nominal R1
+RECORD_MULTIPLES = (1, 3, 4)
+
+# Share of a run that never reaches CLOCK_READY over which its compressed amplitude is read
+COMPRESSED_SHARE = 0.1
 
 # Load units of the amplifier, by count in the netlist
 UNITS = {"units_base": 11, "units_range": 17, "units_boost": 8}
@@ -39,13 +44,15 @@ FIRST_VPP = 0.2
 RISE_RATE = {"10m": 0.06e6, "25m": 0.12e6}
 FALL_RATE = {"10m": 0.12e6, "25m": 0.24e6}
 
-# Flag fall (gate Vpp and Vpp/s): held above the rise, then down slowly. On the fast ramp above
-# AMP_OK fell microseconds after the gate reached zero, since the flag lags the gate by more than
-# the cut does, and read as a fall at zero.
+# Flag fall (gate Vpp and Vpp/s): held above the rise, then down slowly, once at FLAG_RATE and once
+# at half of it. The flag lags the gate by more than the cut does, so the cut's lag can't be taken
+# off its fall: on the extracted core at tt the flag's own lag at its fall is about 3.4 us against
+# the cut's 1.9 us. Two rates give the lag and the settled fall both.
 FLAG_START = 1.25
 FLAG_HOLD_S = 4e-6
 FLAG_RATE = 0.02e6
-FLAG_LIMIT_S = 40e-6
+FLAG_TAIL_S = 10e-6
+FLAG_LAG_LIMIT_S = 20e-6
 TURN_SHARE = 0.3
 QUIET_S = 0.2e-6
 TAIL_S = 6e-6
@@ -204,7 +211,7 @@ delete all
 stop when v(amp_ok) < {half}
 resume
 set filetype=binary
-write flag.raw v(amp_ok) v(envelope)
+write {raw} v(amp_ok) v(envelope)
 .endc
 .end
 """
@@ -409,8 +416,8 @@ def filter_lag(rising, falling, time, vpp, longest):
     return best[1]
 
 
-def flag_fall(columns, hold, lag, vdd):
-    """Gate Vpp lag before AMP_OK falls on the slow ramp down, the flag having risen during the hold."""
+def flag_fall(columns, hold, vdd):
+    """Gate Vpp at the moment AMP_OK falls on the ramp down, the flag having risen during the hold."""
     time = next(iter(columns.values()))
     flag = column(columns, "v(amp_ok)")
     vpp = [2 * value for value in column(columns, "v(envelope)")]
@@ -420,7 +427,17 @@ def flag_fall(columns, hold, lag, vdd):
         raise MeasureError(f"the flag rose {len(rises)} times, not once during the {hold * 1e6:.3g} us hold")
     if len(falls) != 1 or falls[0] < hold:
         raise MeasureError(f"the flag fell {len(falls)} times, not once on the ramp down")
-    return interpolate(time, vpp, max(hold, falls[0] - lag))
+    return interpolate(time, vpp, falls[0])
+
+
+def settled_fall(fast, slow, rate):
+    """The flag's settled fall (Vpp) and its own lag (s), from where it fell on ramps down at rate and
+    at half of it. A lag L on a ramp at r reads A - r L, so A = 2 A(r/2) - A(r) and L = 2 (A(r/2) - A(r)) / r."""
+    lag = 2 * (slow - fast) / rate
+    if not 0 < lag < FLAG_LAG_LIMIT_S:
+        raise MeasureError(f"the flag fell at {fast:.4g} Vpp on the fast ramp and {slow:.4g} Vpp on the slow one, "
+                           f"a lag of {lag * 1e6:.3g} us")
+    return 2 * slow - fast, lag
 
 
 def regulator_figures(columns, share_pairs, frequency, quiet, vdd):
@@ -546,6 +563,10 @@ def read_parameters(path):
     return figures
 
 
+class NotReady(MeasureError):
+    """A model run that ended without CLOCK_READY, as distinct from one that failed."""
+
+
 def read_output(text):
     """The model bench's `name = value` lines; clock_ready_s is none when CLOCK_READY never rose."""
     found = {}
@@ -560,7 +581,7 @@ def read_output(text):
     if "clock_ready_s" not in found:
         raise MeasureError("the model printed no clock_ready_s")
     if found["clock_ready_s"] is None:
-        raise MeasureError(f"CLOCK_READY did not rise within {found.get('limit_s', float('nan')) * 1e3:.4g} ms")
+        raise NotReady(f"CLOCK_READY did not rise within {found.get('limit_s', float('nan')) * 1e3:.4g} ms")
     return found
 
 
@@ -700,12 +721,15 @@ def characterise(folder, header, netlist, vdd, crystal, name):
         fall_rate=FALL_RATE[name] / 2, turn_pbias=turn_pbias, turn_share=TURN_SHARE, tail=TAIL_S,
         limit=REGULATOR_LIMIT_S, half=vdd / 2, step=1 / (REGULATOR_STEPS_PER_PERIOD * fs)))
     regulator = regulator_figures(read_raw(os.path.join(folder, "regulator.raw")), pairs, fs, QUIET_S, vdd)
-    simulate(folder, "model_flag", FLAG_DECK.format(
-        common=common, operating=operating, fs=fs, start=FLAG_START * regulator["flag_rise_vpp"] / 2,
-        rate=FLAG_RATE / 2, hold=FLAG_HOLD_S, limit=FLAG_LIMIT_S, half=vdd / 2,
-        step=1 / (REGULATOR_STEPS_PER_PERIOD * fs)))
-    regulator["flag_fall_vpp"] = flag_fall(read_raw(os.path.join(folder, "flag.raw")), FLAG_HOLD_S,
-                                           regulator["regulator_delay"], vdd)
+    start = FLAG_START * regulator["flag_rise_vpp"]
+    readings = []
+    for tag, rate in (("fast", FLAG_RATE), ("slow", FLAG_RATE / 2)):
+        simulate(folder, f"model_flag_{tag}", FLAG_DECK.format(
+            common=common, operating=operating, fs=fs, start=start / 2, rate=rate / 2, hold=FLAG_HOLD_S,
+            limit=FLAG_HOLD_S + start / rate + FLAG_TAIL_S, half=vdd / 2, raw=f"flag_{tag}.raw",
+            step=1 / (REGULATOR_STEPS_PER_PERIOD * fs)))
+        readings.append(flag_fall(read_raw(os.path.join(folder, f"flag_{tag}.raw")), FLAG_HOLD_S, vdd))
+    regulator["flag_fall_vpp"], regulator["flag_fall_delay"] = settled_fall(*readings, FLAG_RATE)
 
     # Power-up
     simulate(folder, "model_powerup", POWERUP_DECK.format(common=common, enable=ENABLE_S, enable_end=ENABLE_S + 2e-9,
@@ -734,7 +758,7 @@ def characterise(folder, header, netlist, vdd, crystal, name):
     figures["share_step"] = regulator["table"][1][0] - regulator["table"][0][0]
     for index, (_, value) in enumerate(regulator["table"]):
         figures[f"share_{index}"] = value
-    for key in ("regulator_delay", "flag_rise_vpp", "flag_fall_vpp"):
+    for key in ("regulator_delay", "flag_rise_vpp", "flag_fall_vpp", "flag_fall_delay"):
         figures[key] = regulator[key]
     figures.update(powerup)
     figures["squarer_vpp"] = squarer
@@ -801,6 +825,7 @@ def bench(name):
         "tau_us": 1e6 * early_growth(rows, figures["arm_release_time"]),
         "flag_rise_vpp": figures["flag_rise_vpp"],
         "flag_fall_vpp": figures["flag_fall_vpp"],
+        "flag_fall_delay_us": 1e6 * figures["flag_fall_delay"],
         "regulator_delay_us": 1e6 * figures["regulator_delay"],
         "bias_ok_delay_us": 1e6 * figures["bias_ok_delay"],
         "release_us": 1e6 * figures["arm_release_time"],
@@ -840,23 +865,64 @@ def regulated(folder, header, netlist, vdd, crystal, rows, ready, step_at):
     return result
 
 
+def compressed(rows, flag_rise, flag_fall):
+    """How a run without CLOCK_READY ended: the gate's mean over its last COMPRESSED_SHARE, that
+    mean's drift between the two halves of the window, and the flag's rises."""
+    end = rows[-1][0]
+    window = [row[1] for row in rows if row[0] >= (1 - COMPRESSED_SHARE) * end]
+    if len(window) < 20:
+        raise MeasureError(f"{len(window)} cycles at the end of the run, too few to read its amplitude")
+    half = len(window) // 2
+    level = sum(window) / len(window)
+    if not level > 0:
+        raise MeasureError("the gate never swings")
+    drift = (sum(window[half:]) / (len(window) - half) - sum(window[:half]) / half) / level
+    rises = sum(1 for earlier, later in zip(rows, rows[1:]) if earlier[4] < 0.5 <= later[4])
+    if rises == 0:
+        ending = (f"the gate compresses at {level:.3g} Vpp with boost on, under the flag's rise at "
+                  f"{flag_rise:.3g} Vpp, so the flag never rises")
+    else:
+        ending = (f"the flag rose {rises} times and fell below {flag_fall:.3g} Vpp each time, and the gate "
+                  f"ends at {level:.3g} Vpp")
+    if abs(drift) > 0.01:
+        ending += f", still moving by {100 * drift:.2g}% over the last {100 * COMPRESSED_SHARE:g}% of the run"
+    return level, drift, rises, ending
+
+
 def records():
+    """The model's start-up at each range's nominal R1 and at RECORD_MULTIPLES of it."""
     folder, header, netlist, vdd = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    figures, _ = characterise(folder, header, netlist, vdd, CRYSTALS["25m"], "25m")
-    parameters = os.path.join(folder, "model_records.parameters")
-    write_parameters(parameters, figures, f"benches/model.py records at {corner}")
     image = compile_model(folder)
-    result = {}
-    for resistance in RECORD_RESISTANCES:
-        crystal = dict(CRYSTALS["25m"], r1=float(resistance))
-        try:
-            output, _ = model_case(folder, image, parameters, crystal, f"r1_{resistance}", limit=LIMIT_S["25m"])
-            result[f"startup_r1_{resistance}_ms"] = 1e3 * output["clock_ready_s"]
-        except MeasureError as error:
-            # A case that never reaches CLOCK_READY is a record too, so it is printed rather than raised
-            print(f"# R1 = {resistance} ohm: {error}")
-            result[f"not_ready_r1_{resistance}"] = 1
+    result, table = {}, []
+    for name in ("25m", "10m"):
+        figures, _ = characterise(folder, header, netlist, vdd, CRYSTALS[name], name)
+        parameters = os.path.join(folder, f"model_records_{name}.parameters")
+        write_parameters(parameters, figures, f"benches/model.py records {name} at {corner}")
+        result[f"flag_rise_{name}_vpp"] = figures["flag_rise_vpp"]
+        result[f"flag_fall_{name}_vpp"] = figures["flag_fall_vpp"]
+        for multiple in RECORD_MULTIPLES:
+            resistance = multiple * CRYSTALS[name]["r1"]
+            crystal = dict(CRYSTALS[name], r1=resistance)
+            tag = f"{name}_r1_{resistance:g}"
+            envelope = os.path.join(folder, f"model_{tag}.envelope")
+            try:
+                output = run_model(image, parameters, crystal, envelope, LIMIT_S[name])
+            except NotReady as error:
+                # A crystal that never reaches CLOCK_READY is a record too, so it is printed, not raised
+                level, _, rises, ending = compressed(read_envelope(envelope), figures["flag_rise_vpp"],
+                                                     figures["flag_fall_vpp"])
+                result[f"not_ready_{tag}"] = 1
+                result[f"compressed_{tag}_vpp"] = level
+                result[f"flag_rises_{tag}"] = rises
+                table.append(f"# {name[:-1]} MHz, R1 = {resistance:g} ohm: {error}; {ending}")
+                continue
+            result[f"startup_{tag}_ms"] = 1e3 * output["clock_ready_s"]
+            table.append(f"# {name[:-1]} MHz, R1 = {resistance:g} ohm: CLOCK_READY at "
+                         f"{1e3 * output['clock_ready_s']:.4g} ms")
+    print(f"# Start-up from {START_VPP * 1e6:g} uV at the gate, {corner}")
+    for line in table:
+        print(line)
     print_figures(result)
 
 

@@ -9,6 +9,7 @@ regulator_drive: haaxo_regulator alone, XI driven in amplitude steps and slow ra
 .param edge=0.1u
 .param ramp=20u
 .param ramp_start={first + 7*hold + 5u}
+.param slow_start={ramp_start + 2*ramp + 6u}
 .param drive_gain={1/sqrt(1 + (6.283185307*freq*rdrive*(cgate + cregulator))**2)}
 .csparam freq={freq}
 .csparam supply={vdd}
@@ -16,6 +17,7 @@ regulator_drive: haaxo_regulator alone, XI driven in amplitude steps and slow ra
 .csparam hold={hold}
 .csparam ramp={ramp}
 .csparam ramp_start={ramp_start}
+.csparam slow_start={slow_start}
 
 * The 2 Mohm detector bias node drifts by tens of mV at the default reltol, so
 * the tolerance is tightened here.
@@ -49,12 +51,15 @@ vsteps steps 0 pwl(
 + {first + 7*hold + edge} 0 )
 
 * Flag ramps, given at 27 C and scaled with absolute temperature like the
-* flag thresholds, so that every corner is crossed
+* flag thresholds, so that every corner is crossed. The last one repeats the ramp
+* down at half the rate, so that the flag's own lag can be taken off its fall.
 vramps ramps 0 pwl(
 + 0 0 {first + 7*hold} 0
 + {ramp_start} 0 {ramp_start + edge} 0.15
 + {ramp_start + ramp} 0.50 {ramp_start + ramp + 1u} 0.50
-+ {ramp_start + 2*ramp + 1u} 0.10 )
++ {ramp_start + 2*ramp + 1u} 0.10
++ {slow_start - 4u} 0.10 {slow_start - 4u + edge} 0.50 {slow_start} 0.50
++ {slow_start + 2*ramp} 0.10 )
 bamplitude amplitude 0 v = v(steps) + v(ramps)*(temper + 273.15)/300.15
 
 * Gate drive through 1 kohm into 16 pF, scaled so that XI sees the program
@@ -68,7 +73,7 @@ xregulator xi nbias cut en bias_ok amp_ok vdd 0 haaxo_regulator
 .control
 save v(xi) v(amplitude) v(amp_ok) i(vcut) i(vsupply)
 let timestep = 1/(50*freq)
-let finish = ramp_start + 2*ramp + 1u
+let finish = slow_start + 2*ramp
 tran $&timestep $&finish 0 $&timestep
 
 * Step ends
@@ -123,15 +128,26 @@ meas tran crossing when i(vcut)=$&target rise=1 from=$&step_time
 let tau_us = 1e6*(crossing - step_time)
 print tau_us
 
-* Flag edges on the ramps, read one filter delay before the edge
+* Flag rise on the ramp up, read one filter delay before the edge
 let rise_from = ramp_start
-let fall_from = ramp_start + ramp + 1u
 meas tran rise_time when v(amp_ok)=$&logic_half rise=1 from=$&rise_from
-meas tran fall_time when v(amp_ok)=$&logic_half fall=1 from=$&fall_from
 let rise_at = rise_time - 1e-6*tau_us
-let fall_at = fall_time - 1e-6*tau_us
 meas tran rise_vpp find v(amplitude) at=$&rise_at
-meas tran fall_vpp find v(amplitude) at=$&fall_at
+
+* Flag fall, settled. The flag lags the gate by more than the cut does, so tau_us
+* can't be taken off its fall. A lag L on a ramp at r reads A - r L, and the falls
+* at r and r/2 give both A and L.
+let fall_from = ramp_start + ramp + 1u
+let fall_to = fall_from + ramp
+meas tran fall_time when v(amp_ok)=$&logic_half fall=1 from=$&fall_from
+meas tran slow_fall_time when v(amp_ok)=$&logic_half fall=1 from=$&slow_start
+meas tran fast_fall_vpp find v(amplitude) at=$&fall_time
+meas tran slow_fall_vpp find v(amplitude) at=$&slow_fall_time
+meas tran ramp_top find v(amplitude) at=$&fall_from
+meas tran ramp_bottom find v(amplitude) at=$&fall_to
+let fall_vpp = 2*slow_fall_vpp - fast_fall_vpp
+let fall_lag_us = 1e6*2*(slow_fall_vpp - fast_fall_vpp)/((ramp_top - ramp_bottom)/ramp)
+print fall_vpp fall_lag_us
 
 * Flag thresholds against the regulated amplitude
 let flag_ratio = rise_vpp/regulated_vpp

@@ -469,17 +469,84 @@ def flag_run(fall=0.24, lag=2e-6, hold=4e-6, start=0.4, rate=0.02e6, rise_at=2e-
     return columns
 
 
-@pytest.mark.parametrize("fall", [0.18, 0.26])
-def test_flag_fall_is_read_lag_earlier(fall):
-    assert model.flag_fall(flag_run(fall=fall), 4e-6, 2e-6, VDD) == pytest.approx(fall, abs=0.002)
+def test_flag_fall_is_read_where_the_flag_falls():
+    assert model.flag_fall(flag_run(fall=0.24, lag=2e-6), 4e-6, VDD) == pytest.approx(0.20, abs=0.002)
+    assert model.flag_fall(flag_run(fall=0.24, lag=2e-6, rate=0.01e6), 4e-6, VDD) == pytest.approx(0.22, abs=0.002)
 
 
-def test_flag_fall_without_the_lag_reads_low():
-    assert model.flag_fall(flag_run(fall=0.24), 4e-6, 0.0, VDD) == pytest.approx(0.20, abs=0.002)
+@pytest.mark.parametrize("fall, lag", [(0.18, 2e-6), (0.26, 4e-6), (0.24, 3.4e-6)])
+def test_settled_fall_takes_the_flags_own_lag_off(fall, lag):
+    fast = model.flag_fall(flag_run(fall=fall, lag=lag), 4e-6, VDD)
+    slow = model.flag_fall(flag_run(fall=fall, lag=lag, rate=0.01e6), 4e-6, VDD)
+    settled, found = model.settled_fall(fast, slow, 0.02e6)
+    assert settled == pytest.approx(fall, abs=0.002)
+    assert found == pytest.approx(lag, rel=0.02)
+
+
+def test_settled_fall_with_the_ramps_swapped_fails():
+    fast = model.flag_fall(flag_run(fall=0.24, lag=3e-6), 4e-6, VDD)
+    slow = model.flag_fall(flag_run(fall=0.24, lag=3e-6, rate=0.01e6), 4e-6, VDD)
+    with pytest.raises(MeasureError, match="lag"):
+        model.settled_fall(slow, fast, 0.02e6)
+    with pytest.raises(MeasureError, match="lag"):
+        model.settled_fall(fast, fast, 0.02e6)
+    with pytest.raises(MeasureError, match="lag"):
+        model.settled_fall(0.0, 0.3, 0.02e6)
 
 
 def test_flag_that_never_rose_or_never_fell_fails():
     with pytest.raises(MeasureError):
-        model.flag_fall(flag_run(rise_at=5e-6), 4e-6, 2e-6, VDD)
+        model.flag_fall(flag_run(rise_at=5e-6), 4e-6, VDD)
     with pytest.raises(MeasureError):
-        model.flag_fall(flag_run(fall=-1.0), 4e-6, 2e-6, VDD)
+        model.flag_fall(flag_run(fall=-1.0), 4e-6, VDD)
+
+
+# Records of a crystal that never reaches CLOCK_READY
+
+def test_a_missing_ready_is_told_apart_from_a_failed_run():
+    with pytest.raises(model.NotReady, match="4 ms"):
+        model.read_output("clock_ready_s = none\nlimit_s = 4e-3\n")
+    for text in ("step_at_s = 1e-3\n", "clock_ready_s = soon\n"):
+        with pytest.raises(MeasureError) as raised:
+            model.read_output(text)
+        assert not isinstance(raised.value, model.NotReady)
+
+
+def compressing_rows(level, flags=(), cycles=4000, frequency=25e6, tau=10e-6):
+    """Envelope rows that grow to level and stay there, with amp_ok high inside each (first, last) cycle pair."""
+    rows = []
+    for number in range(cycles):
+        moment = (number + 1) / frequency
+        high = any(first <= number < last for first, last in flags)
+        rows.append([moment, level * (1 - math.exp(-moment / tau)), 0.0, 36, 1 if high else 0, 0])
+    return rows
+
+
+def test_compressed_amplitude_of_a_crystal_that_never_flags():
+    level, drift, rises, ending = model.compressed(compressing_rows(0.331), 0.385, 0.25)
+    assert level == pytest.approx(0.331, rel=1e-3)
+    assert abs(drift) < 1e-3
+    assert rises == 0
+    assert "compresses at 0.331 Vpp" in ending and "rise at 0.385 Vpp" in ending and "still" not in ending
+
+
+def test_compressed_counts_each_rise_of_a_flag_that_falls_again():
+    rows = compressing_rows(0.3, flags=((1000, 1200), (2000, 2300), (3000, 3100)))
+    _, _, rises, ending = model.compressed(rows, 0.32, 0.21)
+    assert rises == 3
+    assert "rose 3 times" in ending and "0.21 Vpp" in ending
+
+
+def test_compressed_says_when_the_gate_still_moves():
+    # Slow growth: over the last tenth the envelope still rises by several percent
+    level, drift, _, ending = model.compressed(compressing_rows(0.3, tau=2e-3), 0.385, 0.25)
+    assert drift > 0.01
+    assert level < 0.3
+    assert "still moving" in ending
+
+
+def test_compressed_of_too_short_or_silent_a_run_fails():
+    with pytest.raises(MeasureError, match="too few"):
+        model.compressed(compressing_rows(0.3, cycles=100), 0.385, 0.25)
+    with pytest.raises(MeasureError, match="never swings"):
+        model.compressed(compressing_rows(0.0), 0.385, 0.25)

@@ -36,7 +36,9 @@ The file is named by `+parameters=FILE` and read at time 0. Each line is `name v
 | unit_current_J | A | One load unit at 10 uA and no cut, at drain J |
 | share_step, share_count, share_K | Vpp, count, ratio | Unit share at K times share_step of gate amplitude |
 | regulator_delay | s | Lag of the share behind the gate amplitude |
-| flag_rise_vpp, flag_fall_vpp | Vpp | Flag thresholds, lag removed; the fall from a slow ramp of its own |
+| flag_rise_vpp | Vpp | Flag's rise on the regulator's ramp, `regulator_delay` removed |
+| flag_fall_vpp | Vpp | Flag's settled fall, from two slow ramps down of its own at 0.02 and 0.01 Vpp/us |
+| flag_fall_delay | s | Flag's own lag at its fall, from the same two ramps (not read by the model) |
 | bias_ok_delay, bias_rise_time, arm_release_time | s | Power-up run from EN |
 | squarer_vpp | Vpp | Smallest gate amplitude with a rail-to-rail CLK |
 
