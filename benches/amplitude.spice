@@ -1,7 +1,8 @@
-* Driven bench: a sinusoidal current in place of the motional arm, stepped in amplitude. A first
-* run steps the drive coarsely over the range where the regulator takes over, and a second run
-* steps it finely across the point where |Rneg| equals R1. With loop_step set the second run goes
-* on down a staircase of long levels for the amplitude loop.
+* Driven bench: a sinusoidal current in place of the motional arm, stepped in amplitude in one
+* transient, each level held until |Rneg| has settled. From a cold start under R1, the search
+* jumps most of the way to R1 along the slope of |Rneg|, and once R1 is within a fine step the walk
+* steps across it by at most fine_most. A step past R1 into a deep cut leaves the regulator cut back
+* for tens of microseconds, so the jumps fall short of R1.
 
 xcore XI XO IBIAS EN RANGE BOOST BOOST BOOST BOOST BOOST BOOST BOOST BOOST BIAS_OK AMP_OK VDD 0
 + haaxo_core
@@ -25,127 +26,181 @@ xbuffer_en VDD 0 0 VDD VDD EN sky130_fd_sc_hd__buf_1
 xbuffer_range RANGE_IN 0 0 VDD VDD RANGE sky130_fd_sc_hd__buf_1
 xbuffer_boost 0 0 0 VDD VDD BOOST sky130_fd_sc_hd__buf_1
 
-* Level ends. The first level is held for settle, the next four for hold and the last five, which
-* only a run with loop_step set reaches, for loop_hold. All three are whole periods. A level is
-* read over its last read, once the regulator's filter has settled; the bias node takes tens of
-* microseconds more, so the short levels read |Rneg| higher than it settles, and only the loop
-* levels follow it.
-.param end0={0.25/freq} end1={end0+settle} end2={end1+hold} end3={end2+hold} end4={end3+hold}
-.param end5={end4+hold} end6={end5+loop_hold} end7={end6+loop_hold} end8={end7+loop_hold}
-.param end9={end8+loop_hold} end10={end9+loop_hold}
-.param level1=0 level2=0 level3=0 level4=0 level5=0 level6=0 level7=0 level8=0 level9=0 level10=0
-
-* Drive current into XI, out of XO. Each level starts on a peak of the current, where a change
-* of amplitude leaves no charge on the pins.
+* Drive current into XI, out of XO. The control section sets each level while the run is paused
+* just before a peak of the current, where a change of amplitude leaves no charge on the pins.
 vcarrier carrier 0 sin(0 1 {freq})
-venvelope envelope 0 pwl(0 0 {end0-0.5n} 0 {end0+0.5n} {level1} {end1-0.5n} {level1}
-+ {end1+0.5n} {level2} {end2-0.5n} {level2} {end2+0.5n} {level3} {end3-0.5n} {level3}
-+ {end3+0.5n} {level4} {end4-0.5n} {level4} {end4+0.5n} {level5} {end5-0.5n} {level5}
-+ {end5+0.5n} {level6} {end6-0.5n} {level6} {end6+0.5n} {level7} {end7-0.5n} {level7}
-+ {end7+0.5n} {level8} {end8-0.5n} {level8} {end8+0.5n} {level9} {end9-0.5n} {level9}
-+ {end9+0.5n} {level10} {end10} {level10})
+venvelope envelope 0 dc 0
 bdrive XO XI i=v(envelope)*v(carrier)
 
 * Pin voltage times the carrier: twice its mean over whole cycles is the in-phase amplitude
 bproduct product 0 v=(v(xi)-v(xo))*v(carrier)
 
 .options method=trap
-.csparam freq={freq} r1_target={target} spacing={spacing} loop_spacing={loop_spacing} read={read}
-.csparam loop_step={loop_step} c1={c1}
-.csparam end1={end1} end2={end2} end3={end3} end4={end4} end5={end5} end10={end10}
-.csparam drive1={drive1} drive2={drive2} drive3={drive3} drive4={drive4} drive5={drive5}
+.csparam freq={freq} r1_target={target} read={read} slope={slope} jump={jump} step_most={step_most}
+.csparam step_least={step_least}
+.csparam spacing={spacing} fine_most={fine_most} drive_start={drive_start} settle={settle}
+.csparam settle_most={settle_most} hold={hold} hold_most={hold_most} check={check}
+.csparam levels_most={levels_most}
 .control
 save v(xi) v(xo) v(carrier) v(envelope) v(product)
 * Steps of T/25. Trapezoidal integration keeps a reactance within (w h)^2/12 of its value, 0.5%,
 * which goes into the load reading. The in-phase part that gives |Rneg| is not damped by it.
-let step = 1 / (25 * $&freq)
-let ends = vector(5)
-let ends[0] = $&end1
-let ends[1] = $&end2
-let ends[2] = $&end3
-let ends[3] = $&end4
-let ends[4] = $&end5
-let drives = vector(5)
-let drives[0] = $&drive1
-let drives[1] = $&drive2
-let drives[2] = $&drive3
-let drives[3] = $&drive4
-let drives[4] = $&drive5
-let stop = $&end5 + step
+let period = 1 / $&freq
+let step = period / 25
 let target_ohm = @rtarget[resistance]
 let c0_pf = @c0[capacitance] * 1e12
-let c1_ff = $&c1 * 1e15
 let read_s = $&read
-let loop_step = $&loop_step
-print target_ohm c0_pf c1_ff read_s loop_step
+print target_ohm c0_pf read_s
 set filetype=binary
 
-* Coarse run
-alterparam level1 = $&drive1
-alterparam level2 = $&drive2
-alterparam level3 = $&drive3
-alterparam level4 = $&drive4
-alterparam level5 = $&drive5
-reset
-tran $&step $&stop 0 $&step
-write coarse.raw v(xi) v(xo) v(carrier) v(envelope)
+* Level lengths in whole periods
+let cycles_settle = floor($&settle / period + 0.5)
+let cycles_hold = floor($&hold / period + 0.5)
+let cycles_check = floor($&check / period + 0.5)
+let longest = 0.25 * period + $&settle_most + ($&levels_most - 1) * $&hold_most + 2 * step
 
-* |Rneg| and gate amplitude at the end of each level
-let rneg = vector(5)
-let vpp = vector(5)
-let k = 0
-while k lt 5
-  let window_end = ends[k]
-  let window_start = window_end - $&read
-  meas tran product_mean avg v(product) from=$&window_start to=$&window_end
+* A level is held until the means of its last two read windows differ by under the band, two
+* fifths of the post's limit of 2% of R1 over one window. ngspice's averages over the uneven steps
+* read a few ohm off the post's exact integration, and the margin covers that.
+let band = 0.4 * 0.02 * $&r1_target
+
+* Drive off until the first peak of the carrier
+let boundary = 0.25 * period
+let pause = boundary - step
+stop when time > $&pause
+tran $&step $&longest 0 $&step
+
+let drive = $&drive_start
+let cycles = cycles_settle
+let most = $&settle_most
+let fine = 0
+let fine_begin = 0
+let levels = 0
+let previous = 0
+let previous_vpp = 0
+let found = 0
+while levels lt $&levels_most
+  let level_begin = boundary
+  let level_index = length(time) - 1
+  alter venvelope dc = $&drive
+  let boundary = boundary + cycles * period
+  let pause = boundary - step
+  delete all
+  stop when time > $&pause
+  resume
+
+  * Hold on while the last read window still differs from the one before it
+  let holding = 1
+  while holding gt 0
+    let window_end = time[length(time) - 1]
+    let window_start = window_end - $&read
+    let window_before = window_start - $&read
+    meas tran product_before avg v(product) from=$&window_before to=$&window_start
+    meas tran product_mean avg v(product) from=$&window_start to=$&window_end
+    let moved = 2 * (product_before - product_mean) / drive
+    let holding = 0
+    if abs(moved) gt band
+      if boundary - level_begin lt most
+        let holding = 1
+        let boundary = boundary + cycles_check * period
+        let pause = boundary - step
+        delete all
+        stop when time > $&pause
+        resume
+      end
+    end
+  end
   meas tran gate_high max v(xi) from=$&window_start to=$&window_end
   meas tran gate_low min v(xi) from=$&window_start to=$&window_end
-  let rneg[k] = -2 * product_mean / drives[k]
-  let vpp[k] = gate_high - gate_low
-  let k = k + 1
-end
+  let rneg = -2 * product_mean / drive
+  let vpp = gate_high - gate_low
+  let levels = levels + 1
+  let cycles = cycles_hold
+  let most = $&hold_most
 
-* Two coarse levels around R1, and the drive at R1 between them
-let below = -1
-let k = 0
-while k lt 4
-  if rneg[k] gt $&r1_target
-    if rneg[k + 1] le $&r1_target
-      let below = k
+  * Distance to R1 in amplitude, along the slope between the last two levels once there are two
+  * and it is plausible, else along the prior slope
+  let along = $&slope
+  let crossed = 0
+  if levels gt 1
+    if abs(vpp - previous_vpp) gt 0.2 * $&spacing
+      let secant = (previous - rneg) / (vpp - previous_vpp)
+      if secant gt 0.5 * $&slope
+        if secant lt 2 * $&slope
+          let along = secant
+        end
+      end
+    end
+    if (rneg - $&r1_target) * (previous - $&r1_target) le 0
+      let crossed = 1
+    end
+  end
+  let distance = (rneg - $&r1_target) / along
+
+  if fine eq 0
+    if abs(distance) le $&fine_most
+      * R1 within a fine step: the walk starts with this level
+      let fine = 1
+      let fine_begin = level_index
+      write coarse.raw v(xi) v(xo) v(carrier) v(envelope)
+    end
+  else
+    let fine = fine + 1
+    if crossed gt 0
+      let found = 1
       break
     end
   end
-  let k = k + 1
+
+  if fine gt 0
+    * Fine step: just past R1, within [spacing, fine_most], so that an overshoot still brackets it
+    let size = 1.2 * abs(distance) + 0.4 * $&spacing
+    if size lt $&spacing
+      let size = $&spacing
+    end
+    if size gt $&fine_most
+      let size = $&fine_most
+    end
+  else
+    * Jump: most of the way, so that the walk still climbs or falls towards R1. The least jump
+    * carries the walk across the flat abs(Rneg) of a compressed amplifier at the hot corners.
+    let size = $&jump * abs(distance)
+    if size lt $&step_least
+      let size = $&step_least
+    end
+    if size gt $&step_most
+      let size = $&step_most
+    end
+  end
+  if distance gt 0
+    let drive = drive * (1 + size / vpp)
+  else
+    let drive = drive * (1 - size / vpp)
+  end
+  let previous = rneg
+  let previous_vpp = vpp
 end
-if below lt 0
-  echo "no two coarse levels bracket R1, so no fine run"
+if fine eq 0
+  write coarse.raw v(xi) v(xo) v(carrier) v(envelope)
+  echo "the search never came within a fine step of R1, so no fine walk"
   quit
 end
-let share = (rneg[below] - $&r1_target) / (rneg[below] - rneg[below + 1])
-let vpp_guess = vpp[below] + share * (vpp[below + 1] - vpp[below])
-let drive_guess = drives[below] + share * (drives[below + 1] - drives[below])
+if found eq 0
+  echo "the fine walk did not bracket R1 in its levels"
+end
 
-* Fine run: five levels spacing apart in amplitude, centred on the guess, then the loop staircase
-* down from the guess in steps of loop_spacing. The drive is taken as proportional to the amplitude.
-let fraction = $&spacing / vpp_guess
-let loop_fraction = $&loop_spacing / vpp_guess
-let fine = vector(10)
-let k = 0
-while k lt 5
-  let fine[k] = drive_guess * (1 + (k - 2) * fraction)
-  let fine[k + 5] = drive_guess * (1 - k * loop_fraction)
-  let k = k + 1
-end
-let k = 0
-foreach name level1 level2 level3 level4 level5 level6 level7 level8 level9 level10
-  let level = fine[k]
-  alterparam $name = $&level
-  let k = k + 1
-end
-reset
-if $&loop_step gt 0
-  let stop = $&end10
-end
-tran $&step $&stop 0 $&step
-write fine.raw v(xi) v(xo) v(carrier) v(envelope)
+* The fine levels alone, into a plot of their own
+let last = length(time) - 1
+set run = $curplot
+set first_index = $&fine_begin
+set last_index = $&last
+setplot new
+let time = {$run}.time[$first_index,$last_index]
+let v(xi) = {$run}.v(xi)[$first_index,$last_index]
+let v(xo) = {$run}.v(xo)[$first_index,$last_index]
+let v(carrier) = {$run}.v(carrier)[$first_index,$last_index]
+let v(envelope) = {$run}.v(envelope)[$first_index,$last_index]
+setscale time
+write fine.raw time v(xi) v(xo) v(carrier) v(envelope)
+rusage all
 .endc

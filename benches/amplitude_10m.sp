@@ -1,7 +1,7 @@
 Haaxo regulated amplitude, 10 MHz range, R1 = 150 ohm
 .param freq=10e6 range=0 c0=2p target=150
-* Coarse levels 1.18 apart, about 0.48 to 0.85 Vpp at the gate
-.param drive1=0.32m drive2=0.38m drive3=0.45m drive4=0.53m drive5=0.62m
-.param settle=6u hold=3u read=1.6u spacing=0.007 loop_spacing=0.02 c1=5f loop_step=0 loop_hold=40u
+* The run starts cold under R1 at every corner, about 0.45 Vpp at tt, and climbs
+.param drive_start=0.29m slope=4000 jump=0.7 step_least=0.03 step_most=0.06 spacing=0.008 fine_most=0.013
+.param settle=10u settle_most=18u hold=5u hold_most=24u check=0.8u read=1.6u levels_most=14
 .include amplitude.spice
 .end

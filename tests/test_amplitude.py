@@ -10,17 +10,21 @@ import amplitude  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 
-def driven(frequency, steps, c0, points=100, cycles=60):
-    """A driven bench whose circuit has a known impedance at each step: (current, gate vpp, R, CL)."""
+def driven(frequency, steps, c0, points=100, cycles=60, drifts=None):
+    """A driven bench whose circuit has a known impedance at each step: (current, gate vpp, R, CL).
+
+    drifts gives, for each step, how far R moves per second, reaching its listed value at the step's end."""
     omega = 2 * math.pi * frequency
     columns = {name: [] for name in ("time", "v(carrier)", "v(envelope)", "v(xi)", "v(xo)")}
     count = 0
-    for current, vpp, resistance, load in steps:
-        circuit = complex(resistance, -1 / (omega * load))
-        total = 1 / (1 / circuit + 1j * omega * c0)
+    for number, (current, vpp, resistance, load) in enumerate(steps):
+        rate = drifts[number] if drifts else 0.0
+        end = (count + cycles * points - 1) / (frequency * points)
         for _ in range(cycles * points):
             moment = count / (frequency * points)
             count += 1
+            circuit = complex(resistance + rate * (moment - end), -1 / (omega * load))
+            total = 1 / (1 / circuit + 1j * omega * c0)
             across = current * (total.real * math.sin(omega * moment) + total.imag * math.cos(omega * moment))
             sample(columns, omega, moment, current, vpp, across)
     return columns
@@ -51,15 +55,6 @@ def magnitudes(frequency, steps, c0):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_amplitude_finds_the_coarse_crossing(order):
-    result = amplitude.figures(driven(25e6, STEPS[::order], 3e-12), driven(25e6, FINE[::order], 3e-12), 60.0, 3e-12,
-                               READ_S)
-    first, second, _ = magnitudes(25e6, STEPS, 3e-12)
-    assert first > 60.0 > second
-    assert result["vpp_coarse_v"] == pytest.approx(0.45 + (60.0 - first) / (second - first) * 0.15, rel=2e-3)
-
-
-@pytest.mark.parametrize("order", [1, -1])
 def test_amplitude_finds_the_fine_crossing(order):
     result = amplitude.figures(driven(25e6, STEPS, 3e-12), driven(25e6, FINE[::order], 3e-12), 60.0, 3e-12, READ_S)
     low, high, _ = magnitudes(25e6, FINE, 3e-12)
@@ -81,11 +76,6 @@ def test_amplitude_reads_each_fine_step():
     assert result["fine3_rneg"] == pytest.approx(magnitude_with_c0(10e6, -85.0, 8.15e-12, 2e-12), rel=1e-3)
 
 
-def test_amplitude_without_a_coarse_bracket_fails():
-    with pytest.raises(MeasureError, match="bracket"):
-        amplitude.figures(driven(25e6, STEPS, 3e-12), driven(25e6, FINE, 3e-12), 5.0, 3e-12, READ_S)
-
-
 def test_amplitude_without_a_fine_bracket_fails():
     shifted = [(current, vpp, resistance - 60.0, load) for current, vpp, resistance, load in FINE]
     with pytest.raises(MeasureError, match="bracket"):
@@ -98,9 +88,15 @@ def test_amplitude_refuses_fine_steps_too_far_apart():
         amplitude.figures(driven(25e6, STEPS, 3e-12), driven(25e6, wide, 3e-12), 60.0, 3e-12, READ_S)
 
 
-def test_amplitude_needs_three_coarse_steps():
-    with pytest.raises(MeasureError, match="fewer than 3"):
-        amplitude.figures(driven(25e6, STEPS[:2], 3e-12), driven(25e6, FINE, 3e-12), 60.0, 3e-12, READ_S)
+def test_amplitude_needs_two_fine_levels():
+    with pytest.raises(MeasureError, match="fewer than 2"):
+        amplitude.figures(driven(25e6, STEPS, 3e-12), driven(25e6, FINE[:1], 3e-12), 60.0, 3e-12, READ_S)
+
+
+def test_amplitude_needs_a_search_level():
+    empty = driven(25e6, [(0.0, 0.45, -200.0, 8.0e-12)], 3e-12)
+    with pytest.raises(MeasureError, match="no search level"):
+        amplitude.figures(empty, driven(25e6, FINE, 3e-12), 60.0, 3e-12, READ_S)
 
 
 def test_amplitude_needs_its_vectors():
@@ -110,69 +106,56 @@ def test_amplitude_needs_its_vectors():
         amplitude.figures(driven(25e6, STEPS, 3e-12), columns, 60.0, 3e-12, READ_S)
 
 
-def looped(frequency, tau, finals=(60.0, 100.0, 140.0, 180.0, 220.0), hold=60e-6, points=50):
-    """A fine run of the three FINE steps, then a staircase of long levels down in amplitude, over
-    which |Rneg| follows a first-order lag of tau towards each level's final value. With c0 = 0 the
-    bench reads |Rneg| as minus the circuit's resistance."""
+@pytest.mark.parametrize("rate", [0.5 / READ_S, -0.8 / READ_S])
+def test_amplitude_reads_the_drift_of_each_fine_level(rate):
+    # With C0 = 0 the bench reads |Rneg| as minus the circuit's resistance, so R rising by
+    # rate * READ_S over the window is |Rneg| falling by as much
+    result = amplitude.figures(driven(25e6, STEPS, 0.0), driven(25e6, FINE, 0.0, drifts=[0.0, rate, 0.0]), 108.0,
+                               0.0, READ_S)
+    assert result["fine2_drift_ohm"] == pytest.approx(-rate * READ_S, abs=0.03)
+    assert result["fine1_drift_ohm"] == pytest.approx(0.0, abs=0.03)
+    assert result["fine3_drift_ohm"] == pytest.approx(0.0, abs=0.03)
+    assert result["fine_levels"] == 3 and result["search_levels"] == 3
+
+
+@pytest.mark.parametrize("drifts, moving", [([0.0, 0.0, 3.0 / READ_S], "fine3"), ([3.0 / READ_S, 0.0, 0.0], "fine1")])
+def test_amplitude_refuses_a_level_still_moving(drifts, moving):
+    # 3 ohm over the window against 2% of 108 ohm, 2.16 ohm
+    with pytest.raises(MeasureError, match=f"{moving} .* not settled"):
+        amplitude.figures(driven(25e6, STEPS, 0.0), driven(25e6, FINE, 0.0, drifts=drifts), 108.0, 0.0, READ_S)
+
+
+def test_amplitude_passes_a_drift_just_under_the_limit():
+    result = amplitude.figures(driven(25e6, STEPS, 0.0), driven(25e6, FINE, 0.0, drifts=[0.0, -2.0 / READ_S, 0.0]),
+                               108.0, 0.0, READ_S)
+    assert result["fine2_drift_ohm"] == pytest.approx(2.0, abs=0.03)
+
+
+def test_amplitude_needs_its_files(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("target_ohm = 60\nc0_pf = 3\nread_s = 8e-07\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="cannot read"):
+        amplitude.main(["coarse.raw", "fine.raw"])
+
+
+def test_amplitude_needs_the_deck_figures(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("target_ohm = 60\nc0_pf = 3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="read_s"):
+        amplitude.main(["coarse.raw", "fine.raw"])
+
+
+def test_cycle_rneg_on_uneven_steps():
+    # Quadrature ten times the in-phase part, sampled at T/60 on one half of each cycle and at the
+    # bench's longest step, T/25, on the other, as the squarer's edges make ngspice do
+    frequency, current, resistance, reactance = 25e6, 1e-3, 60.0, -600.0
     omega = 2 * math.pi * frequency
-    reactance = -1 / (omega * 8.1e-12)
-    columns = {name: [] for name in ("time", "v(carrier)", "v(envelope)", "v(xi)", "v(xo)")}
-    levels = [(current, vpp, -resistance, 60 / frequency, None) for current, vpp, resistance, _ in FINE]
-    levels += [(0.70e-3 - 0.02e-3 * number, 0.620 - 0.015 * number, final, hold, tau) for number, final in enumerate(finals)]
-    count, value = 0, -FINE[-1][2]
-    for current, vpp, final, length, lag in levels:
-        start = value
-        for index in range(round(length * frequency * points)):
-            moment = count / (frequency * points)
-            count += 1
-            since = index / (frequency * points)
-            value = final if lag is None else final + (start - final) * math.exp(-since / lag)
-            across = current * (-value * math.sin(omega * moment) + reactance * math.cos(omega * moment))
-            sample(columns, omega, moment, current, vpp, across)
-    return columns
-
-
-def loop_figures(columns, frequency=10e6, c1=5e-15):
-    return amplitude.figures(driven(frequency, STEPS, 0.0), columns, 120.0, 0.0, 20 / frequency, c1, True)
-
-
-@pytest.mark.parametrize("tau", [10e-6, 20e-6])
-def test_amplitude_loop_reads_a_first_order_lag(tau):
-    result = loop_figures(looped(10e6, tau))
-    l1 = 1 / ((2 * math.pi * 10e6) ** 2 * 5e-15)
-    slope = (140.0 - 100.0) / 0.015
-    settled = 0.605 - 0.5 * 0.015
-    crossover = settled * slope / (2 * l1)
-    assert result["loop2_rneg"] == pytest.approx(100.0, abs=0.5)
-    assert result["loop3_rneg"] == pytest.approx(140.0, abs=0.5)
-    assert result["vpp_settled_v"] == pytest.approx(settled, abs=5e-4)
-    assert result["slope_ohm_per_v"] == pytest.approx(slope, rel=0.01)
-    assert result["tau_us"] == pytest.approx(1e6 * tau, rel=0.03)
-    assert result["crossover_krad_s"] == pytest.approx(1e-3 * crossover, rel=0.01)
-    assert result["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.atan(crossover * tau)), abs=0.5)
-
-
-@pytest.mark.parametrize("finals", [(60.0, 70.0, 80.0, 90.0, 100.0), (150.0, 160.0, 170.0, 180.0, 190.0)])
-def test_amplitude_loop_levels_must_bracket(finals):
-    with pytest.raises(MeasureError, match="bracket R1 once settled"):
-        loop_figures(looped(10e6, 10e-6, finals))
-
-
-def test_amplitude_loop_needs_c1():
-    with pytest.raises(MeasureError, match="C1"):
-        loop_figures(looped(10e6, 10e-6), c1=None)
-
-
-def test_amplitude_loop_refuses_a_rising_rneg():
-    with pytest.raises(MeasureError, match="does not fall"):
-        loop_figures(looped(10e6, 10e-6, (220.0, 180.0, 140.0, 100.0, 60.0)))
-
-
-def test_amplitude_loop_refuses_a_level_still_drifting():
-    with pytest.raises(MeasureError, match="still drifts"):
-        loop_figures(looped(10e6, 400e-6))
-
-
-def test_amplitude_loop_needs_its_long_levels():
-    with pytest.raises(MeasureError):
-        loop_figures(driven(10e6, FINE, 0.0))
+    time, across = [], []
+    for cycle in range(20):
+        for phase in [index / 60 for index in range(30)] + [0.5 + index / 25 for index in range(13)]:
+            moment = (cycle + phase) / frequency
+            time.append(moment)
+            across.append(current * (-resistance * math.sin(omega * moment) + reactance * math.cos(omega * moment)))
+    points = amplitude.cycle_rneg(time, across, current, frequency, 0.0, 19 / frequency)
+    assert len(points) == 19
+    assert all(value == pytest.approx(resistance, rel=5e-3) for _, value in points)
