@@ -314,3 +314,49 @@ placed by the model's current, no longer bracket R1. signoff counts a run that e
 giving no value, so the fault was not caught. ``benches/model.py`` now leaves out the regulated
 figures it cannot read, with a line saying why, and keeps the start-up figure. Their rows then
 fail for want of a value. The fault now reads 2.21 ms at ss_085C_1v62 against the limit of 2 ms.
+
+The detector's bias corner made the slow tail
+---------------------------------------------
+
+Every driven level approached its final abs(Rneg) over 20 to 60 us, and the closed loop showed the
+same drift after the handover. A level held for 300 us with the inner nodes saved
+(``settling_25m`` and ``settling_10m``, ``doc/records.rst``) showed the detector gate sitting up
+to 30 mV below the reference for the first 10 us and still 1 to 3 mV below it at 20 to 40 us,
+while the gate's DC level at XI fell by about 100 mV. The cut itself lowers the amplifier's
+current, so the DC level at XI falls, and the attenuator's high-pass (2 Mohm against 1.3 pF, a
+2.6 us corner) hands that fall to the detector as a lower amplitude. Inside the regulator's own
+loop that path has a gain of about ten, which stretched the 2.6 us corner into a settling of
+about 20 us, and the 2 Mohm node wandered by tenths of a millivolt for hundreds of microseconds
+after that. We first cut the bias resistor to 200 um (about 220 kohm, a 0.55 MHz corner), which
+removed the tail. The self-bias resistor then set what was left, the gate's DC level following
+the bias with R times C3, so it went from 250 to about 120 kohm (four segments), which adds about
+5 ohm of loss across the crystal at 25 MHz and 33 ohm at 10 MHz.
+
+The amplitude loop was too slow at 10 MHz
+-----------------------------------------
+
+With the tail gone, a closed-loop step of the reference showed the loop's crossover near
+40 krad/s at 25 MHz and 13 krad/s at 10 MHz, a period of about 470 us, longer than a ripple
+window can be in CI. The crossover is the envelope's integrator gain A0 S / 2 L1, and L1 is six
+times larger at 10 MHz, so we raised the regulator's gain S. The copy of the excess current that
+drives the cut mirror went to twice the diode, but then the 25 MHz loop kept only 64 degrees at
+tt and 62 at ss_n40C_1v62 in a logic-free closed-loop step (``loop_step_25m`` at T/15). It is now
+one and a half times the diode, so the cut is nine times the excess.
+
+The regulator's inner loop rang at the cold corner
+--------------------------------------------------
+
+At the higher gain the path from the cut through XI's DC level and the attenuator's high-pass
+back to the detector, which caused the slow tail, closed a fast inner loop instead. Near R1 at
+ss_n40C_1v62 the driven bench saw abs(Rneg) swing with a period of 1 to 2 us. That path's gain
+falls with the high-pass corner against the self-bias time constant, so the bias resistor went on
+down to 100 um (about 95 kohm, a 1.3 MHz corner), which costs the detector 0.8% of a 10 MHz swing.
+
+The reference step fed the pin from the start
+---------------------------------------------
+
+The first system benches with a reference step read the regulated amplitude about 10% above the
+driven bench and a step that lowered the envelope. The behavioural current source that made the
+step, ``i={stepped-ibias}*u(...)`` on the IBIAS pin, fed the pin about 10 uA from time zero,
+so NBIAS sat at 0.843 V instead of 0.742 V at tt. A behavioural voltage step driving a linear
+controlled current source carries the step now, and NBIAS holds 0.742 V until it comes.

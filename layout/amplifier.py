@@ -39,7 +39,7 @@ GATE_STUB_X, DRAIN_STUB_X = 1.0, 4.75
 
 # self-bias resistor
 RES_L = 26.75
-RES_SEGMENTS = 10
+RES_SEGMENTS = 4
 RES_X, RES_Y, RES_PITCH = 12.0, 2.55, 1.0
 
 # transconductor

@@ -62,7 +62,7 @@ LOAD_PITCH = 9.2
 
 # Resistors, drawn as equal segments in one row under the MIMs
 SEGMENT = 50.0
-BIAS_RESISTOR = 2000      # xbias_resistor
+BIAS_RESISTOR = 100       # xbias_resistor
 FILTER_RESISTOR = 1000    # xfilter_resistor
 
 # Attenuator: series units (XI) in the upper row, shunt units (VSS) in the lower one, all on one
@@ -104,7 +104,7 @@ def draw_logic(canvas, band, x0):
     reference_switch = nmos(NFET, 1, 0.5, 6.6, {"D": "reference_mirror", "G": "EN", "S": "reference_sink"}, "top")
     cut_off = pmos(PFET, 0.5, 0.5, 6.6, {"D": "cut_gate", "G": "EN", "S": "VDD"})
     excess_diode = nmos(NFET, 1, 2, 8.8, {"D": "excess", "G": "excess", "S": "VSS"})
-    excess_copy = nmos(NFET, 1, 2, 11.8, {"D": "cut_gate", "G": "excess", "S": "VSS"})
+    excess_copy = nmos(NFET, 1.5, 2, 11.8, {"D": "cut_gate", "G": "excess", "S": "VSS"})
     bias_ok_n = nmos(NFET, 0.5, 0.15, 16.0, {"D": "bias_ok_n", "G": "BIAS_OK", "S": "VSS"})
     bias_ok_p = pmos(PFET, 1, 0.15, 16.0, {"D": "bias_ok_n", "G": "BIAS_OK", "S": "VDD"})
     flag_clear = nmos(NFET, 0.5, 0.5, 18.2, {"D": "rflag", "G": "bias_ok_n", "S": "VSS"})

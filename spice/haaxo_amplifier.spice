@@ -37,20 +37,14 @@ xboost6 XO PBOOST6 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48
 xboost7 XO PBOOST7 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Self-bias
-* Ten segments of 26.75 um at 0.35 um give 250 kohm. In large swing the amplifier's averaged
-* gain is low, so the gate's DC level settles with about this resistor times C2, 4 us at tt;
-* 2 Mohm took 30 us and left every driven level unsettled. Across the crystal it adds about
-* 2.5 ohm of loss at 25 MHz and 16 ohm at 10 MHz.
+* Four segments of 26.75 um at 0.35 um give about 120 kohm. In large swing the gate's DC level
+* settles with about this resistor times C3, 2 us at tt, and that lag sits inside the amplitude
+* loop and every driven reading. 250 kohm left a driven level 3% of R1 off after 10 us. Across the
+* crystal it adds about 5 ohm of loss at 25 MHz and 33 ohm at 10 MHz.
 xbias00 XO bias01 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
 xbias01 bias01 bias02 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
 xbias02 bias02 bias03 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias03 bias03 bias04 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias04 bias04 bias05 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias05 bias05 bias06 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias06 bias06 bias07 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias07 bias07 bias08 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias08 bias08 bias09 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
-xbias09 bias09 XI VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
+xbias03 bias03 XI VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
 
 * Enable
 xen_p en_n EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -28,8 +28,11 @@ xreference reference reference VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=1 nf=25 a
 xreference_off reference enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * Attenuator
-* 2 Mohm against 1.3 pF puts the bias corner near 60 kHz
-xbias_resistor reference detector_gate VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+* About 95 kohm against 1.3 pF puts the bias corner near 1.3 MHz, which costs the detector 0.8%
+* of a 10 MHz swing. Keep it fast. The cut moves XI's DC level, and this high-pass hands that move
+* to the detector inside the regulator, ten times over: a 2 Mohm corner made a 20 us tail on every
+* change of amplitude, and 220 kohm let that inner loop ring at the cold corner.
+xbias_resistor reference detector_gate VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * Equal MIM units set the ratio, so the cap corners leave it alone. Three in series
 * and 2.6 in shunt, with the detector gate, give 0.46 of XI at the detector and 0.33 pF
 * on XI (0.38 pF with cap high).
@@ -65,11 +68,15 @@ xdetector_copy excess filtered VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=4 
 xthreshold excess NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 as=0.58 ad=0.58 ps=5.16 pd=5.16
 * W/L of 0.5 keeps this diode off until the threshold sink has its 0.3 V
 xexcess_diode excess excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xexcess_copy cut_gate excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* One and a half times the diode, so the cut is nine times the excess. This gain sets the
+* amplitude loop's crossover (A0 S / 2 L1, S the slope of abs(Rneg) with amplitude). At six times
+* the 10 MHz loop crossed near 13 krad/s, too slow to settle in a run, and at twelve times the
+* 25 MHz loop kept only 62 to 64 degrees against the regulator's and the self-bias's lag.
+xexcess_copy cut_gate excess VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * Cut output
-* Six units on one, so the cut is six times the excess. Low-Vt keeps the output
-* saturated with CUT 0.9 V below VDD at ss_n40C_1v62.
+* Six units on one. Low-Vt keeps the output saturated with CUT 0.9 V below VDD at
+* ss_n40C_1v62.
 xcut_diode cut_gate cut_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcut CUT cut_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=6 as=4.64 ad=4.64 ps=34.32 pd=34.32
 * Standard Vt and L 0.5 so that it leaks nothing into the cut with EN high
