@@ -6,6 +6,10 @@ CORE_SCHEMATIC := spice/haaxo_amplifier.spice spice/haaxo_capacitors.spice spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 SLOWEST := ss_085C_1v62
+CORNERS := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_085C_1v98
+comma := ,
+# The corner with the least phase margin in the CI run named in README.md
+LEAST_MARGIN := tt_027C_1v80
 
 .PHONY: all gds extracted picture sim test unit signoff crossings records model-parameters datasheet clean
 
@@ -89,10 +93,18 @@ records: all extracted
 	$(SIGNOFF) sim benches/records.toml handover --corner $(SLOWEST) --at r1=240 --out build/records/handover_240
 	$(SIGNOFF) sim benches/records.toml quiet_crystal --corner $(TYPICAL) --out build/records/quiet_crystal
 	$(SIGNOFF) sim benches/records.toml quiet_bias --corner $(TYPICAL) --out build/records/quiet_bias
-	$(SIGNOFF) sim benches/records.toml loop_step_25m --corner $(SLOWEST) --samples 0 -j 1 --out build/records/loop_step_25m
-	$(SIGNOFF) sim benches/records.toml loop_step_10m --corner $(SLOWEST) --samples 0 -j 1 --out build/records/loop_step_10m
-	$(SIGNOFF) sim benches/records.toml model_records --corner $(SLOWEST) --samples 0 -j 1 --out build/records/model_records
+	$(SIGNOFF) sim benches/records.toml settling_25m --corner $(TYPICAL) --at drive=1.07m --samples 0 -j 1 --out build/records/settling_25m.$(TYPICAL)
+	$(SIGNOFF) sim benches/records.toml settling_25m --corner $(SLOWEST) --at drive=1.28m --samples 0 -j 1 --out build/records/settling_25m.$(SLOWEST)
+	$(SIGNOFF) sim benches/records.toml settling_10m --corner $(TYPICAL) --at drive=0.39m --samples 0 -j 1 --out build/records/settling_10m.$(TYPICAL)
+	$(SIGNOFF) sim benches/records.toml settling_10m --corner $(SLOWEST) --at drive=0.46m --samples 0 -j 1 --out build/records/settling_10m.$(SLOWEST)
+	$(SIGNOFF) sim benches/records.toml loop_step_25m --corner $(LEAST_MARGIN) --at step=1n --samples 0 -j 1 --out build/records/loop_step_25m
+	$(SIGNOFF) sim benches/records.toml model_records --corner $(CORNERS) --samples 0 -j 1 --out build/records/model_records
 	$(SIGNOFF) sim benches/records.toml noise_25m --corner $(TYPICAL) --samples 0 -j 1 --out build/records/noise_25m
+	@for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  for bench in overtone_25m overtone_10m; do \
+	    $(SIGNOFF) sim benches/records.toml $$bench --corner $$corner --samples 0 -j 1 --out build/records/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 # The model's parameters at the typical corner, for the logic's bench
 model-parameters: all extracted
@@ -101,8 +113,8 @@ model-parameters: all extracted
 # Datasheet tables and plots, from a whole signoff run of each configuration and the records above
 RUN ?= build/signoff
 datasheet:
-	$(PYTHON) doc/datasheet.py $(RUN)/haaxo $(RUN)/haaxo_core build/records/noise_25m build/records/loop_step_25m \
-	  build/records/loop_step_10m
+	$(PYTHON) doc/datasheet.py $(RUN)/haaxo $(RUN)/haaxo_core build/records/noise_25m \
+	  $(filter-out %.log,$(wildcard build/records/model_records build/records/overtone_25m.* build/records/overtone_10m.*))
 
 clean:
 	rm -rf build spec

@@ -19,8 +19,8 @@ regulator_drive: haaxo_regulator alone, XI driven in amplitude steps and slow ra
 .csparam ramp_start={ramp_start}
 .csparam slow_start={slow_start}
 
-* The 2 Mohm detector bias node drifts by tens of mV at the default reltol, so
-* the tolerance is tightened here.
+* Tight tolerance, kept from when the detector's bias node was 2 Mohm. At tt a reltol of 1e-4
+* now reads the same figures within 0.1% for the same run time.
 .options method=trap reltol=1e-5
 
 * Supplies

@@ -1,5 +1,6 @@
 * Whole oscillator with its logic: the crystal is kicked to just under the flag amplitude, then
-* boost, flag, count, step-down, CLOCK_READY and regulation run on their own.
+* boost, flag, count, step-down, CLOCK_READY and regulation run on their own, and the reference
+* steps once the loop has settled.
 
 .include ../spice/haaxo_top.spice
 xtop XI XO IBIAS EN RANGE CLK CLOCK_READY VDD 0 haaxo_top
@@ -15,6 +16,12 @@ cwire_xo XO 0 50f
 vsupply VDD 0 {vdd}
 ireference VDD IBIAS {ibias}
 rreference VDD IBIAS {rsource}
+
+* Reference step, step_after after CLOCK_READY, once the ripple window has been read. The loop's
+* response to it gives the margin. A behavioural current source here fed the pin about 10 uA from
+* the start, so a linear source carries the step instead.
+bstep STEP 0 v=u(v(SINCE)-{step_after*1e6})
+gstep VDD IBIAS STEP 0 {stepped-ibias}
 
 * Enable edge and range strap through kit cells
 ven_in EN_IN 0 pwl(0 0 1u 0 1.002u {vdd})
@@ -36,13 +43,14 @@ rsince SINCE 0 1T
 bsince 0 SINCE i=u(v(CLOCK_READY)-{vdd/2})
 bdone DONE 0 v=u(v(SINCE)-{tail})
 
-* Trapezoidal integration lowers the frequency by (w h)^2/12, so the frequency is read at T/250
-* or less, over the first tfine after CLOCK_READY. Two sines in quadrature at 40 times the
-* crystal's frequency, switched onto bare capacitors for that stretch, hold the error control near
-* T/320 with no step over T/280; the rest of the run takes the coarse step. Voltage sources are
-* used because a behavioural source's capacitor does not bind the step. system.py checks the steps.
-vfine_sine FINE_SINE 0 sin(0 1 {40*fs})
-vfine_cosine FINE_COSINE 0 sin(0 1 {40*fs} 0 0 90)
+* Trapezoidal integration lowers the frequency by (w h)^2/12, about 200 ppm at T/128, which
+* system.py works out from the steps and takes out. The frequency is read over the first tfine
+* after CLOCK_READY, where two sines in quadrature at 16 times the crystal's frequency, switched
+* onto bare capacitors, hold the error control near T/128 with no step over T/100. The rest of the
+* run takes the coarse step. Voltage sources are used because a behavioural source's capacitor
+* does not bind the step.
+vfine_sine FINE_SINE 0 sin(0 1 {16*fs})
+vfine_cosine FINE_COSINE 0 sin(0 1 {16*fs} 0 0 90)
 bwindow WINDOW 0 v=u(v(SINCE)-1e-3)*u({tfine*1e6}-v(SINCE))
 sfine_sine FINE_SINE FINE_SINE_LOAD WINDOW 0 window_switch
 sfine_cosine FINE_COSINE FINE_COSINE_LOAD WINDOW 0 window_switch
@@ -51,7 +59,7 @@ cfine_cosine FINE_COSINE_LOAD 0 1p
 .model window_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .options method=trap
-.csparam fs={fs} c1={c1} c0={c0} window={window}
+.csparam fs={fs} c1={c1} c0={c0} window={window} step_after={step_after}
 .tran {coarse} {tstop} {tstart} {coarse}
 .control
 * XSPICE lowers trtol to 1 for the whole circuit, which doubles the steps on every clock edge.
@@ -63,7 +71,8 @@ run
 rusage all
 let crystal_hz = $&fs * (1 + $&c1 / (2 * ($&c0 + 8e-12)))
 let ripple_window_s = $&window
-print crystal_hz ripple_window_s
+let step_after_s = $&step_after
+print crystal_hz ripple_window_s step_after_s
 set filetype=binary
 write system.raw v(clk) v(xi) v(xo) v(clock_ready) v(xtop.amp_ok) v(xtop.boost0) i(vsupply)
 .endc

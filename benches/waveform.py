@@ -145,6 +145,80 @@ def envelope(time, values, least_cycles=5):
     return rises, amplitudes
 
 
+def cycle_amplitudes(time, values, least_cycles=5):
+    """Start and peak-to-peak fundamental of each whole cycle, cut at rising crossings of the mean.
+
+    A sine of the cycle's own period and an offset are fitted to the cycle's samples by
+    least squares, each sample weighted by the time it stands for. A pure sine is then read exactly
+    however the steps fall, where the highest and lowest sample or a trapezoidal Fourier sum move by
+    (w h)^2/12 with the place of a coarse step near the crest."""
+    rises = cycle_starts(time, values, least_cycles)
+    amplitudes, index = [], 0
+    for start, end in zip(rises, rises[1:]):
+        while time[index] <= start:
+            index += 1
+        first = index
+        while index < len(time) and time[index] < end:
+            index += 1
+        if index - first < 8:
+            raise MeasureError(f"the cycle at {start:.6g} s holds {index - first} points")
+        period = end - start
+        moments = [start] + time[first:index] + [end]
+        levels = [interpolate(time, values, start)] + values[first:index] + [interpolate(time, values, end)]
+        weights = [(moments[min(number + 1, len(moments) - 1)] - moments[max(number - 1, 0)]) / 2
+                   for number in range(len(moments))]
+        normal = [[0.0] * 3 for _ in range(3)]
+        right = [0.0] * 3
+        for moment, level, weight in zip(moments, levels, weights):
+            phase = 2 * math.pi * (moment - start) / period
+            basis = (1.0, math.sin(phase), math.cos(phase))
+            for row in range(3):
+                right[row] += weight * basis[row] * level
+                for place in range(3):
+                    normal[row][place] += weight * basis[row] * basis[place]
+        _, sine, cosine = solve(normal, right)
+        amplitudes.append(2 * math.hypot(sine, cosine))
+    return rises[:-1], amplitudes
+
+
+def solve(matrix, right):
+    """Gaussian elimination with partial pivoting; a singular matrix raises MeasureError."""
+    size = len(right)
+    rows = [list(matrix[row]) + [right[row]] for row in range(size)]
+    scale = max(abs(value) for row in matrix for value in row)
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda row: abs(rows[row][pivot]))
+        if not abs(rows[best][pivot]) > 1e-12 * scale:
+            raise MeasureError("a singular fit")
+        rows[pivot], rows[best] = rows[best], rows[pivot]
+        for row in range(pivot + 1, size):
+            share = rows[row][pivot] / rows[pivot][pivot]
+            for place in range(pivot, size + 1):
+                rows[row][place] -= share * rows[pivot][place]
+    answer = [0.0] * size
+    for row in reversed(range(size)):
+        answer[row] = (rows[row][size] - sum(rows[row][place] * answer[place] for place in range(row + 1, size))) / rows[row][row]
+    return answer
+
+
+def trend_span(times, values):
+    """How far a least-squares quadratic through the points moves over their span."""
+    low, high = times[0], times[-1]
+    if not high > low:
+        raise MeasureError("the points share one time")
+    centre, half = (low + high) / 2, (high - low) / 2
+    places = [(moment - centre) / half for moment in times]
+    sums = [sum(place ** power for place in places) for power in range(5)]
+    normal = [[sums[row + power] for power in range(3)] for row in range(3)]
+    right = [sum(value * place ** row for value, place in zip(values, places)) for row in range(3)]
+    constant, linear, square = solve(normal, right)
+    places = [-1.0, 1.0]
+    if square != 0 and -1 < -linear / (2 * square) < 1:
+        places.append(-linear / (2 * square))
+    fitted = [constant + linear * place + square * place * place for place in places]
+    return max(fitted) - min(fitted)
+
+
 def ripple(amplitudes):
     """Envelope ripple, peak to peak over mean, in %."""
     if not amplitudes:
