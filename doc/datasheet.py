@@ -15,16 +15,25 @@ DOC = os.path.join(ROOT, "doc")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import amplitude  # noqa: E402
 import loop_step  # noqa: E402
+import model  # noqa: E402
 import startup  # noqa: E402
-from waveform import MeasureError, column, envelope, read_log_figures, read_raw  # noqa: E402
+from waveform import NUMBER, MeasureError, column, crossings, cycle_amplitudes, read_log_figures, read_raw  # noqa: E402
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ss_085C_1v62", "ff_085C_1v98")
 TYPICAL = CORNERS[0]
+RANGES = (("25m", "25 MHz"), ("10m", "10 MHz"))
 MODEL_ENVELOPE = "model_25m.envelope"
-LOOP_CORNER = "ss_085C_1v62"
-LOOP_MEAN_CYCLES = 16
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 LARGEST_PNG = 100_000
+LOAD_FARAD = 8e-12
+
+# Loop step from the system runs
+LOOP_MEAN_CYCLES = 16
+LOOP_BEFORE_S = 20e-6
+LOOP_AFTER_S = 40e-6
+LOOP_FIGURES = ("phase_margin_deg", "crossover_krad_s", "crossover_period_us", "window_periods", "ripple_pct",
+                "drift_share", "step_pct")
+FREQUENCY_FIGURES = ("freq_raw_ppm", "integrator_ppm", "freq_error_ppm")
 
 # Phase-noise estimate
 BOLTZMANN = 1.380649e-23
@@ -85,7 +94,8 @@ class Runs:
         return self.folders.index(folder) + 1
 
     def names(self, folders=None):
-        return ", ".join(f"[{self.number(folder)}] {relative(folder)}" for folder in dict.fromkeys(folders or self.folders))
+        return ", ".join(f"[{self.number(folder)}] {relative(folder)}" for folder in sorted(set(folders or self.folders),
+                                                                                            key=self.number))
 
     def short(self, folders):
         """The run for a plot's title: its folder where there is one, else the numbers of the caption's list."""
@@ -487,6 +497,16 @@ def startup_plot(runs):
     return save(figure, "datasheet_startup.png"), used, with_model, figures
 
 
+def driven_steps(coarse, fine):
+    """The levels of the search and of the fine walk, each once.
+
+    The deck writes coarse.raw once the walk's first level has been read, so that level is in
+    both files. Its copy in coarse.raw is left out."""
+    if fine:
+        coarse = [one for one in coarse if one["begin"] < fine[0]["begin"] - 1e-9]
+    return sorted(coarse + fine, key=lambda one: one["vpp"])
+
+
 def amplitude_plot(runs):
     plt = pyplot()
     figure, axes = plt.subplots(2, 2, figsize=(6.4, 5.0), sharex="col")
@@ -497,14 +517,12 @@ def amplitude_plot(runs):
             for name in ("target_ohm", "c0_pf", "read_s"):
                 if name not in figures:
                     raise MeasureError(f"{relative(path)}: the deck printed no {name}")
-            steps = []
-            for raw in ("coarse.raw", "fine.raw"):
-                _, found, _ = amplitude.read_steps(read_raw(os.path.join(path, raw)), figures["target_ohm"],
-                                                   figures["c0_pf"] * 1e-12, figures["read_s"])
-                steps += found
+            coarse, fine = (amplitude.read_steps(read_raw(os.path.join(path, raw)), figures["target_ohm"],
+                                                 figures["c0_pf"] * 1e-12, figures["read_s"])[1]
+                            for raw in ("coarse.raw", "fine.raw"))
+            steps = driven_steps(coarse, fine)
             if len(steps) < 3:
                 raise MeasureError(f"{relative(path)} gives {len(steps)} drive steps")
-            steps.sort(key=lambda one: one["vpp"])
             vpp = [one["vpp"] for one in steps]
             line, = axes[0][index].plot(vpp, [one["rneg"] for one in steps], ".-", label=corner)
             axes[1][index].plot(vpp, [one["cload_pf"] for one in steps], ".-", label=corner)
@@ -529,37 +547,128 @@ def amplitude_plot(runs):
     return save(figure, "datasheet_amplitude.png"), used, readings
 
 
-def loop_plot(runs):
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    used, results = [], {}
-    for band, title in (("25m", "25 MHz"), ("10m", "10 MHz")):
-        folder, path, figures = runs.figures(f"loop_step_{band}", LOOP_CORNER)
-        if "step_at_s" not in figures:
-            raise MeasureError(f"{relative(path)}: the deck printed no step_at_s")
-        columns = read_raw(os.path.join(path, "loop_step.raw"))
-        time, gate = column(columns, "time"), column(columns, "v(xi)")
-        step_at = figures["step_at_s"]
-        result = loop_step.figures(time, gate, step_at)
-        rises, amplitudes = envelope(time, gate, least_cycles=loop_step.BEFORE_CYCLES)
-        centres = (numpy.asarray(rises[:-1]) + numpy.asarray(rises[1:])) / 2
-        change = 100 * (numpy.asarray(amplitudes) / result["vpp_before_v"] - 1)
-        shown = centres >= step_at - 20e-6
-        line, = axes.plot(1e6 * (centres[shown] - step_at), change[shown], linewidth=0.5, alpha=0.35)
+def corner_volts(corner):
+    """The supply of a corner, from the voltage at the end of its name (1v62 is 1.62 V)."""
+    found = re.search(r"_(\d+)v(\d+)$", corner)
+    if not found:
+        raise MeasureError(f"no supply in the corner name {corner}")
+    return float(f"{found.group(1)}.{found.group(2)}")
 
-        # A mean over a few cycles takes out the sampling of each cycle's peaks
-        kernel = numpy.ones(LOOP_MEAN_CYCLES) / LOOP_MEAN_CYCLES
-        axes.plot(1e6 * (numpy.convolve(centres[shown], kernel, "valid") - step_at),
-                  numpy.convolve(change[shown], kernel, "valid"), color=line.get_color(),
-                  label=f"{title}: {result['final_pct']:+.2f}% final, ringing {result['ring_pct']:.1f}% of the excursion")
-        results[band] = result
-        used.append(folder)
-    axes.axvline(0, color="grey", linestyle=":")
-    axes.set_xlabel("time from the IBIAS step, 10 to 11 uA (us)")
-    axes.set_ylabel("gate amplitude change (%)")
-    axes.set_title(f"Amplitude loop after a reference step, {LOOP_CORNER}; {runs.short(used)}")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+
+def core_netlist(path):
+    """Whether a run simulated the core's extraction or its schematic, from the head of its cells.spice."""
+    cells = os.path.join(path, "cells.spice")
+    try:
+        with open(cells, errors="replace") as handle:
+            head = "".join(handle.readline() for _ in range(5))
+    except OSError as error:
+        raise MeasureError(f"cannot read {relative(cells)}: {error.strerror}") from None
+    return "extracted core" if re.search(r"(?m)^\* haaxo_core, extracted", head) else "core's schematic"
+
+
+def run_logs(path):
+    return [os.path.join(path, name) for name in ("run.log", "post.log", "command.log")]
+
+
+def garbled(path, names):
+    """Stops where a log of the run names one of these figures but holds no number for it."""
+    for log in run_logs(path):
+        if not os.path.isfile(log):
+            continue
+        with open(log, errors="replace") as handle:
+            text = handle.read()
+        for name in names:
+            for found in re.finditer(rf"(?im)^\s*{name}\s*=(.*)$", text):
+                if not re.fullmatch(rf"\s*{NUMBER}\s*", found.group(1)):
+                    raise MeasureError(f"{relative(log)}: {name} ={found.group(1)} is not a number")
+
+
+def require(path, figures, names):
+    """Stops unless every name is among a run's figures."""
+    missing = [name for name in names if name not in figures]
+    garbled(path, names)
+    if missing:
+        raise MeasureError(f"{relative(path)}: the run printed no {', '.join(missing)}")
+
+
+def loop_result(path, figures):
+    """The loop figures of one system run, or the reason that system.py gave for leaving them all out."""
+    if not any(name in figures for name in LOOP_FIGURES):
+        for log in run_logs(path):
+            if os.path.isfile(log):
+                with open(log, errors="replace") as handle:
+                    reason = re.search(r"(?m)^no loop figures: (.*)$", handle.read())
+                if reason:
+                    garbled(path, LOOP_FIGURES)
+                    return {"reason": reason.group(1).strip()}
+    require(path, figures, LOOP_FIGURES)
+    result = {name: figures[name] for name in LOOP_FIGURES}
+    if not 0 < result["phase_margin_deg"] <= 90 or not result["crossover_krad_s"] > 0:
+        raise MeasureError(f"{relative(path)}: a phase margin of {result['phase_margin_deg']:g} deg at "
+                           f"{result['crossover_krad_s']:g} krad/s is no fit of a stable loop")
+    period = 2e3 * math.pi / result["crossover_krad_s"]
+    if not math.isclose(period, result["crossover_period_us"], rel_tol=1e-4):
+        raise MeasureError(f"{relative(path)}: a crossover period of {result['crossover_period_us']:g} us does not "
+                           f"match {result['crossover_krad_s']:g} krad/s")
+    if not result["window_periods"] > 0 or not result["drift_share"] >= 0 or not result["ripple_pct"] >= 0:
+        raise MeasureError(f"{relative(path)}: the window, drift share and ripple must be positive")
+    return result
+
+
+def system_step(runs, band, corner):
+    """Envelope change (%) against time from the reference step in one system run, and its figures."""
+    folder, path, figures = runs.figures(f"system_{band}", corner)
+    require(path, figures, ("step_after_s", "ripple_window_s"))
+    columns = read_raw(os.path.join(path, "system.raw"))
+    time, ready = column(columns, "time"), column(columns, "v(clock_ready)")
+
+    # CLOCK_READY's first rise, as system.py finds it
+    vdd = corner_volts(corner)
+    if ready[0] > vdd / 2:
+        raise MeasureError(f"{relative(path)}: CLOCK_READY is already high where the saved data starts")
+    rises = crossings(time, ready, vdd / 2, "rise")
+    if not rises:
+        raise MeasureError(f"{relative(path)}: CLOCK_READY never rose")
+    if "ready_us" in figures and abs(1e6 * rises[0] - figures["ready_us"]) > 0.01:
+        raise MeasureError(f"{relative(path)}: CLOCK_READY rises at {1e6 * rises[0]:.6g} us in system.raw, but the "
+                           f"run printed ready_us = {figures['ready_us']:g}")
+    step_at = rises[0] + figures["step_after_s"]
+    if step_at + LOOP_AFTER_S > time[-1]:
+        raise MeasureError(f"{relative(path)}: the run ends {1e6 * (time[-1] - step_at):.3g} us after the step, "
+                           f"under {1e6 * LOOP_AFTER_S:g} us")
+
+    first = next(index for index, moment in enumerate(time) if moment >= rises[0])
+    starts, amplitudes = cycle_amplitudes(time[first:], column(columns, "v(xi)")[first:], least_cycles=LOOP_MEAN_CYCLES)
+    level = loop_step.settled(starts, amplitudes, step_at, figures["ripple_window_s"])[0]
+    shown = [(moment - step_at, 100 * (amplitude / level - 1)) for moment, amplitude in zip(starts, amplitudes)
+             if moment >= step_at - LOOP_BEFORE_S]
+    count = len(shown) // LOOP_MEAN_CYCLES * LOOP_MEAN_CYCLES
+    means = numpy.asarray(shown[:count]).reshape(-1, LOOP_MEAN_CYCLES, 2).mean(axis=1)
+    result = loop_result(path, figures)
+    result.update({"folder": folder, "level_v": level, "time_s": means[:, 0], "change_pct": means[:, 1],
+                   "window_s": figures["ripple_window_s"], "netlist": core_netlist(path)})
+    return result
+
+
+def loop_plot(runs):
+    """The reference step of every system run, one panel a range and one line a corner."""
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.4), sharey=True)
+    used, results = [], {}
+    for place, (band, title) in zip(axes, RANGES):
+        for corner in CORNERS:
+            result = system_step(runs, band, corner)
+            margin = f"{result['phase_margin_deg']:.0f} deg" if "reason" not in result else "no fit"
+            place.plot(1e6 * result["time_s"], result["change_pct"], label=f"{corner}, {margin}")
+            results[(band, corner)] = result
+            used.append(result["folder"])
+        place.axvline(0, color="grey", linestyle=":")
+        place.set_title(f"{title} range")
+        place.set_xlabel("time from the IBIAS step (us)")
+        place.grid(True, alpha=0.3)
+        place.legend(fontsize=7)
+    axes[0].set_ylabel("gate envelope change (%)")
+    figure.suptitle(f"IBIAS step from 10 to 13 uA, system_25m and system_10m; {runs.short(used)}", fontsize=8)
     figure.tight_layout()
     return save(figure, "datasheet_loop_step.png"), used, results
 
@@ -673,6 +782,163 @@ def duty_power_lines(runs):
     return header(runs, used) + figure_block(image, caption) + rows + ["", logic_text]
 
 
+def table(head, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [head] + rows:
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def loop_lines(runs):
+    image, used, results = loop_plot(runs)
+    windows = " and ".join(f"{1e6 * results[(band, TYPICAL)]['window_s']:g} us at {title}" for band, title in RANGES)
+    netlists = sorted({result["netlist"] for result in results.values()})
+    caption = (f"Gate envelope after IBIAS steps from 10 to 13 uA with the loop closed and the boost off, after "
+               f"CLOCK_READY, on the {' and the '.join(netlists)} at each corner (runs {runs.names(used)}). The "
+               f"change is taken "
+               f"against the mean over the ripple window before the step ({windows}), and each point is a mean "
+               f"over {LOOP_MEAN_CYCLES} cycles. The legend gives the phase margin of the two-pole fit.")
+    rows, reasons = [], []
+    for band, title in RANGES:
+        for corner in CORNERS:
+            result = results[(band, corner)]
+            if "reason" in result:
+                rows.append([title, corner] + ["no fit"] * 6)
+                reasons.append(f"{title}, {corner}: {result['reason']}.")
+                continue
+            rows.append([title, corner, f"{result['phase_margin_deg']:.1f}",
+                         f"{result['crossover_krad_s']:.1f} ({result['crossover_period_us']:.0f} us)",
+                         f"{result['window_periods']:.2f}", f"{result['ripple_pct']:.2f}",
+                         f"{result['drift_share']:.3f}", f"{result['step_pct']:+.2f}"])
+    lines = header(runs, used) + figure_block(image, caption) + table(
+        ["Range", "Corner", "Phase margin (deg)", "Crossover (krad/s, period)", "Ripple window (crossover periods)",
+         "Ripple (%)", "Drift share", "Step (%)"], rows)
+    if reasons:
+        lines += ["system.py found no loop response in these runs:", ""] + [f"- {one}" for one in reasons] + [""]
+    return lines
+
+
+def frequency_lines(runs):
+    rows, used = [], []
+    for band, title in RANGES:
+        for corner in CORNERS:
+            folder, path, figures = runs.figures(f"system_{band}", corner)
+            require(path, figures, FREQUENCY_FIGURES)
+            raw, share, error = (figures[name] for name in FREQUENCY_FIGURES)
+            if abs(1e6 * ((1 + 1e-6 * raw) / (1 + 1e-6 * share) - 1) - error) > 0.01:
+                raise MeasureError(f"{relative(path)}: freq_raw_ppm = {raw:g} less integrator_ppm = {share:g} "
+                                   f"is not freq_error_ppm = {error:g}")
+            rows.append([title, corner, f"{raw:+.2f}", f"{share:+.2f}", f"{error:+.2f}"])
+            used.append(folder)
+    return header(runs, used) + table(["Range", "Corner", "Read from the run (ppm)",
+                                       "Trapezoidal rule's share (ppm)", "Circuit (ppm)"], rows) + [
+        f"Runs {runs.names(used)}."]
+
+
+def ibias_lines(runs):
+    readings, used = [], []
+    for band, _ in RANGES:
+        for corner in CORNERS:
+            folder, path, figures = runs.figures(f"ac_{band}", corner)
+            require(path, figures, ("ibias_v",))
+            readings.append((figures["ibias_v"], corner))
+            used.append(folder)
+    low, high = min(readings), max(readings)
+    return header(runs, used) + [
+        f"With 10 uA in, the IBIAS pin sits at {low[0]:.2f} V ({low[1]}) to {high[0]:.2f} V ({high[1]}) over the "
+        f"four corners, read by ac_25m and ac_10m (runs {runs.names(used)})."]
+
+
+def drive_lines(runs):
+    """Drive level in R1 at each range's closed-loop amplitude, from R1 (w (C0 + CL) Vpp)^2 / 2."""
+    sentences, used = [], []
+    for band, title in RANGES:
+        crystal = model.CRYSTALS[band]
+        found = []
+        for corner in CORNERS:
+            folder, path, figures = runs.figures(f"system_{band}", corner)
+            require(path, figures, ("vpp_v",))
+            swing = 2 * math.pi * crystal["fs"] * (crystal["c0"] + LOAD_FARAD) * figures["vpp_v"]
+            found.append((1e6 * crystal["r1"] * swing ** 2 / 2, figures["vpp_v"], corner))
+            used.append(folder)
+        low, high = min(found), max(found)
+        sentences.append(f"At {title} with R1 = {crystal['r1']:g} ohm the closed-loop amplitude of {low[1]:.3f} to "
+                         f"{high[1]:.3f} Vpp gives {low[0]:.3g} uW ({low[2]}) to {high[0]:.3g} uW ({high[2]}).")
+    return header(runs, used) + [" ".join(sentences) + f" The amplitudes come from system_25m and system_10m "
+                                 f"(runs {runs.names(used)})."]
+
+
+def records_found(runs, bench):
+    """Corners at which these runs hold a records run of the bench."""
+    found = []
+    for corner in CORNERS:
+        try:
+            runs.bench(bench, corner)
+        except MeasureError:
+            continue
+        found.append(corner)
+    return found
+
+
+def overtone_lines(runs):
+    if not any(records_found(runs, f"overtone_{band}") for band, _ in RANGES):
+        print("note: no overtone_25m or overtone_10m records runs among these folders")
+        return header(runs) + ["The overtone records runs (``make records``) were not in these runs."]
+    rows, used = [], []
+    for corner in CORNERS:
+        cells = [corner]
+        for band, _ in RANGES:
+            if corner not in records_found(runs, f"overtone_{band}"):
+                cells += ["not run", "not run"]
+                continue
+            folder, path, figures = runs.figures(f"overtone_{band}", corner)
+            require(path, figures, ("rneg_boost_ohm", "rneg_overtone_ohm"))
+            cells += [f"{figures['rneg_boost_ohm']:,.0f}", f"{figures['rneg_overtone_ohm']:,.0f}"]
+            used.append(folder)
+        rows.append(cells)
+    head = ["Corner", "-Re(Z) at 25 MHz (ohm)", "At 75 MHz (ohm)", "At 10 MHz (ohm)", "At 30 MHz (ohm)"]
+    return header(runs, used) + table(head, rows) + [f"Runs {runs.names(used)}."]
+
+
+def model_start(figures, band, multiple, path):
+    tag = f"{band}_r1_{multiple * model.CRYSTALS[band]['r1']:g}"
+    if f"startup_{tag}_ms" in figures:
+        return f"{figures[f'startup_{tag}_ms']:.3g} ms", False
+    require(path, figures, (f"not_ready_{tag}", f"compressed_{tag}_vpp", f"flag_rises_{tag}"))
+    if figures[f"flag_rises_{tag}"] == 0:
+        return f"never flags ({figures[f'compressed_{tag}_vpp']:.3g} Vpp)", True
+    return f"not ready (flag rose {figures[f'flag_rises_{tag}']:.0f} times)", False
+
+
+def model_startup_lines(runs):
+    corners = records_found(runs, "model_records")
+    if not corners:
+        print("note: no model_records run among these folders")
+        return header(runs) + ["The model's records run (``make records``) was not in these runs."]
+    rows, used, silent = [], [], []
+    multiples = model.RECORD_MULTIPLES
+    for band, title in RANGES:
+        for corner in CORNERS:
+            if corner not in corners:
+                rows.append([title, corner] + ["not run"] * len(multiples))
+                continue
+            folder, path, figures = runs.figures("model_records", corner)
+            cells = []
+            for multiple in multiples:
+                text, never = model_start(figures, band, multiple, path)
+                cells.append(text)
+                if never and multiple == max(multiples):
+                    silent.append(f"{title} at {corner}")
+            rows.append([title, corner] + cells)
+            used.append(folder)
+    head = ["Range", "Corner"] + [f"{multiple} x R1" if multiple > 1 else "R1" for multiple in multiples]
+    if silent:
+        ending = f"With {max(multiples)} x R1 the flag never rises at {', '.join(silent)}."
+    else:
+        ending = f"With {max(multiples)} x R1 the flag rises at every corner of these runs."
+    return header(runs, used) + table(head, rows) + [f"{ending} Runs {runs.names(used)}."]
+
+
 def noise_lines(runs):
     folder, path, figures = runs.figures("noise_25m", TYPICAL)
     estimate = phase_noise(figures, noise_spectrum(os.path.join(path, "run.log")))
@@ -729,13 +995,12 @@ def main(arguments):
                f"levels together, at each corner (runs {runs.names(used)}). Each cross marks the bench's reading, "
                "where abs(Rneg) crosses R1.")
 
-    image, used, results = loop_plot(runs)
-    files["datasheet_loop_step.rst"] = header(runs, used) + figure_block(
-        image, f"Envelope of the gate after IBIAS steps from 10 to 11 uA with the loop closed, boost off, at "
-               f"{LOOP_CORNER} (runs {runs.names(used)}). Envelope before the step: "
-               f"{results['25m']['vpp_before_v']:.3f} Vpp at 25 MHz, {results['10m']['vpp_before_v']:.3f} Vpp at "
-               f"10 MHz. The pale trace is each cycle, the dark one a mean over {LOOP_MEAN_CYCLES} cycles.")
-
+    files["datasheet_loop_step.rst"] = loop_lines(runs)
+    files["datasheet_frequency.rst"] = frequency_lines(runs)
+    files["datasheet_ibias.rst"] = ibias_lines(runs)
+    files["datasheet_drive.rst"] = drive_lines(runs)
+    files["datasheet_overtone.rst"] = overtone_lines(runs)
+    files["datasheet_model_startup.rst"] = model_startup_lines(runs)
     files["datasheet_duty_power.rst"] = duty_power_lines(runs)
     files["datasheet_noise.rst"] = noise_lines(runs)
 

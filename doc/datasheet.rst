@@ -5,16 +5,16 @@ Haaxo is a Pierce crystal oscillator macro for SKY130 on 1.8 V devices. It turns
 AT-cut fundamental-mode crystal into the reference clock of a network or optical-link chip, in a
 10 MHz or a 25 MHz range with an 8 pF load. A single NMOS amplifier with a PMOS current-source
 load starts the crystal with several times the negative resistance it needs. A Vittoz amplitude
-regulator then pulls the bias down until the gate swings about 0.6 Vpp, so the crystal is never
-overdriven and the regulated run takes a few hundred microwatts. Start-up logic boosts the
-amplifier on enable and raises CLOCK_READY once the amplitude has been flagged, counted and handed
-over to regulation.
+regulator then pulls the bias down until the gate swings well under 1 Vpp (the closed-loop
+amplitude at each corner is given under `Duty and power`_), so the crystal is never overdriven
+and the regulated run takes a few hundred microwatts. Start-up logic boosts the amplifier on
+enable and raises CLOCK_READY once the amplitude has been flagged, counted and handed over to
+regulation.
 
 The results, the plots and the noise estimate below are written by ``doc/datasheet.py`` from
-signoff runs, and each names the runs it came from. In this revision the results come from the CI
-run of commit 99eeaa2 on 2026-12-25, made on a fresh clone whose out folders were
-``../ci/main/build/signoff/haaxo`` and ``../ci/main/build/signoff/haaxo_core``, and the loop step
-and the noise estimate from the records runs named below.
+signoff runs, and each names the runs it came from. The results, the loop step and the frequency
+error come from the CI run named in ``README.md``. The noise estimate, the overtone table and the
+model's start-up against R1 come from the records runs named with them.
 
 Block diagram
 -------------
@@ -60,15 +60,15 @@ Pins
      - The specification holds over this range and from -40 to 85 C.
    * - XI
      - analog
-     - Self-biased at the amplifier's gate, about 0.6 Vpp in regulation
+     - Self-biased at the amplifier's gate, swinging at the regulated amplitude
      - Crystal pin 1, amplifier gate and C3 (about 16 pF on chip).
    * - XO
      - analog
-     - Self-biased through a 250 kohm poly resistor from XI, swinging in antiphase
+     - Self-biased through a poly resistor of about 120 kohm from XI, swinging in antiphase
      - Crystal pin 2, amplifier drain and C2.
    * - IBIAS
      - analog in
-     - 10 uA sunk into the pin, which sits at an NMOS diode voltage (about 0.8 V)
+     - 10 uA sunk into the pin, which sits at an NMOS diode voltage (see `Reference current`_)
      - The benches feed it from 10 uA with 10 Mohm in parallel.
    * - EN
      - digital in
@@ -111,34 +111,53 @@ with these motional parameters:
      - C0
      - C1
      - R1, largest
-     - Drive level in regulation
    * - 10 MHz
      - 2 pF
      - 5 fF
      - 150 ohm
-     - about 11 uW at 27 C and 16 uW at 85 C
    * - 25 MHz
      - 3 pF
      - 5 fF
      - 60 ohm
-     - about 34 uW at 27 C and 49 uW at 85 C
 
 Because C2 equals C3, the voltage across the crystal is the gate's peak-to-peak swing, and the
-drive level is R1 (w (C0 + CL) Vpp)^2 / 2. The drive levels in the table are this formula at the
-design's regulated amplitude (0.62 Vpp at 27 C and 0.74 Vpp at 85 C), not a simulated figure. The regulated amplitude rises with temperature, and at
-the specification's ceiling of 0.9 Vpp the 25 MHz crystal would take 73 uW, so we ask for a
+drive level is R1 (w (C0 + CL) Vpp)^2 / 2. This is a formula, not a simulated power. At the
+closed-loop amplitudes of the system benches it gives:
+
+.. include:: datasheet_drive.rst
+
+At the specification's ceiling of 0.9 Vpp the 25 MHz crystal would take 73 uW, so we ask for a
 crystal rated 100 uW. With the boost off, abs(Rneg) at the pins is at least four times these R1
-(rows ``rneg_10m`` and ``rneg_25m``). A crystal whose R1 has grown to three times its nominal
-value still reaches CLOCK_READY and keeps it with the boost off (``doc/records.rst``).
+(rows ``rneg_10m`` and ``rneg_25m``).
+
+The model's records run (``benches/model.py records``) starts each range with one, three and
+four times the R1 above at every corner. The table gives the time to CLOCK_READY. A run whose
+gate compresses under the flag's rise with the boost on never flags, and its compressed amplitude
+is given instead. A run whose flag rose and fell again without CLOCK_READY is marked not ready.
+
+.. include:: datasheet_model_startup.rst
+
+The records benches ``overtone_25m`` and ``overtone_10m`` read the pins with the boost on, at the
+range's frequency and at three times it, where the crystal's third overtone lies. Only C0 and the
+test current are across the pins. The decks print -Re(Z), which is abs(Rneg) where the resistance
+is negative. A negative figure means that the pins show loss at that frequency, so no overtone
+can start there. Otherwise an overtone whose own R1 is under the figure could start along with
+the fundamental.
+
+.. include:: datasheet_overtone.rst
 
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-IBIAS takes 10 uA. The amplifier's current is a whole number of mirror units of it, less the
-regulator's cut, so a reference that is 10% high starts the crystal with 10% more current, while
-the regulated amplitude moves far less: a step from 10 to 11 uA with the loop closed moves it by
-under 2% at ss_085C_1v62 (see the loop plot below). The reference's own noise enters the amplifier's current
-(see the phase-noise estimate).
+IBIAS takes 10 uA into an NMOS diode.
+
+.. include:: datasheet_ibias.rst
+
+The amplifier's current is a whole number of mirror units of IBIAS, less the regulator's cut, so
+a reference that is 10% high starts the crystal with 10% more current. The regulated amplitude
+moves far less. The system benches step IBIAS from 10 to 13 uA with the loop closed, and the
+step column of the loop table below gives the change of amplitude at each corner. The
+reference's own noise enters the amplifier's current (see the phase-noise estimate).
 
 Power-up and enable
 ~~~~~~~~~~~~~~~~~~~
@@ -181,22 +200,43 @@ Negative resistance and load against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The driven benches replace the crystal's motional arm by a sinusoidal current and read abs(Rneg)
-and the load at each level, with the boost off as in regulation. abs(Rneg) stays well above R1
-at small swing and falls steeply once the regulator cuts, which is what holds the amplitude.
-The load seen by the crystal rises with amplitude, because the amplifier's gm falls and the gate
-share of the banks follows its C-V curve.
+and the load at each level, with the boost off as in regulation. Each level is held until
+abs(Rneg) has settled. abs(Rneg) stays well above R1 at small swing and falls steeply once the
+regulator cuts, which is what holds the amplitude. The load seen by the crystal rises with
+amplitude, because the amplifier's gm falls and the gate share of the banks follows its C-V
+curve.
 
 .. include:: datasheet_amplitude.rst
 
 Amplitude loop
 ~~~~~~~~~~~~~~
 
-With the loop closed and the boost off, IBIAS steps from 10 to 11 uA at the slowest-settling
-corner. The envelope dips within a microsecond, then moves to its new level with one small
-overshoot. For an integrator and one pole, an overshoot of 4 to 5% of the excursion means a phase
-margin of about 63 to 65 degrees.
+The loop is measured on the whole circuit, in the system benches (``benches/system_25m.sp`` and
+``benches/system_10m.sp``) on the extracted core at every corner. They run on after CLOCK_READY
+with the boost off. The envelope is left to settle from the handover for 80 us, the ripple
+(rows ``loop_10m`` and ``loop_25m``) is read over the next window, and IBIAS then steps from 10
+to 13 uA.
+
+``benches/loop_step.py`` fits two closed-loop poles to the envelope after the step, and reads the
+phase margin and crossover of the loop that has them, an integrator with one pole
+(w_c / (s (1 + s tau))). The same poles, fitted to the approach before the step, tell how much of
+the loop's own settling is left in the ripple window. The drift share is that drift over the
+ripple. Rows ``loop_window_*`` check that the window spans at least one period of the crossover,
+so that the ripple is not read over a fraction of a swing, and rows ``loop_settled_*`` that the
+drift is a small share of the ripple.
 
 .. include:: datasheet_loop_step.rst
+
+Frequency
+~~~~~~~~~
+
+The system benches read the clock frequency over the first cycles after CLOCK_READY, at steps of
+T/250 or less. The trapezoidal rule lowers a resonance by about (w h)^2/12 at a step h, so
+``benches/system.py`` adds that share up over the steps that the run took and takes it out of
+the reading. Rows ``main_10m`` and ``main_25m`` judge the circuit's own error, which is the raw
+reading less the integrator's share.
+
+.. include:: datasheet_frequency.rst
 
 Duty and power
 ~~~~~~~~~~~~~~
@@ -261,17 +301,17 @@ Layout and area
 Known limits
 ------------
 
-- The amplitude loop's phase margin has no figure at the corners (rows ``loop_margin_10m`` and
-  ``loop_margin_25m``). The driven bench cannot give one, because each of its levels ends before
-  the regulator and the bias settle. The closed-loop step above is the evidence we have, at one
-  corner.
-- For the same reason the driven bench reads the regulated amplitude 9 to 24% above what the
-  closed loop settles to. The vpp rows pass on the driven readings, and the system benches give
-  the closed-loop amplitude.
+- The phase margin is read from a fit of two closed-loop poles to one step of the envelope. The
+  real loop has more poles (the regulator's filter, the bias and the self-bias at XI), so the
+  figure is that of the second-order loop that best matches the step, not a loop-gain
+  measurement.
+- The vpp rows read the regulated amplitude from the driven benches, and the system benches give
+  the closed-loop amplitude under `Duty and power`_. Any difference between the two that still
+  stands is listed in ``signoff/pending``.
 - The model holds the specification's start-up rows at every corner, but the large signal leaves
-  less margin than the small-signal abs(Rneg). At ss_085C_1v62 a 25 MHz crystal of 240 ohm, four
-  times the nominal R1, compresses at 0.331 Vpp with boost on, under the flag's rise, and never
-  reaches CLOCK_READY in the model. 180 ohm is ready in 1.25 ms (``doc/records.rst``).
+  less margin than the small-signal abs(Rneg). A crystal of four times the nominal R1 can
+  compress with the boost on, under the flag's rise, and never reach CLOCK_READY. The corners
+  where it does so are named under the model's start-up table above.
 - The logic's power comes from OpenROAD's ``report_power`` on the routed logic at the typical
   Liberty corner, with the activity of a model run from the flag's rise to CLOCK_READY, the busiest
   stretch. It is an upper bound for steady running.
@@ -283,19 +323,22 @@ Every open item, as ``signoff/pending`` stands when the tables were written:
 Where the figures come from
 ---------------------------
 
-The results table, the start-up and amplitude plots, duty and power come from one ``signoff run``
-of ``signoff/haaxo.toml``, and the area from ``signoff/haaxo_core.toml``, which also holds the
-core's DRC, LVS and extraction. The loop step and the noise estimate are recorded runs outside
-CI (``benches/records.toml``, run by ``make records``). ``make datasheet`` runs the generator on
+The results table, the start-up, amplitude and loop plots, the IBIAS voltage, the frequency
+error, duty and power come from one ``signoff run`` of ``signoff/haaxo.toml``, and the area from
+``signoff/haaxo_core.toml``, which also holds the core's DRC, LVS and extraction. The noise
+estimate, the overtone table and the model's start-up against R1 are recorded runs outside CI
+(``benches/records.toml``, run by ``make records``). ``make datasheet`` runs the generator on
 those out folders::
 
     python3 doc/datasheet.py build/signoff/haaxo build/signoff/haaxo_core build/records/noise_25m \
-        build/records/loop_step_25m build/records/loop_step_10m
+        build/records/model_records build/records/overtone_25m.* build/records/overtone_10m.*
 
 ``make datasheet RUN=FOLDER`` takes the two configurations' runs from FOLDER instead of
 ``build/signoff``, for example the out folder of a CI run.
 
 A figure comes from the first folder on the command line that holds it. The generator stops
-with a message when a folder, a raw file or a values file is missing or cannot be read, rather
-than draw an empty plot. The logic's power, which its flow prints, goes beside the run power when
-the flow's run is among the folders.
+with a message when a folder, a raw file or a values file is missing or cannot be read, or a
+figure is missing or not a number, rather than draw an empty plot. The overtone and model
+records are optional, and where their folders are not given the datasheet says so in their
+place. The logic's power, which its flow prints, goes beside the run power when the flow's run
+is among the folders.

@@ -275,6 +275,19 @@ def test_duty_power_plot_is_drawn_from_the_case(tmp_path, monkeypatch):
     assert os.path.getsize(tmp_path / name) < datasheet.LARGEST_PNG
 
 
+def level(begin, end, vpp):
+    return {"begin": begin, "end": end, "vpp": vpp, "rneg": 100 - vpp}
+
+
+def test_driven_steps_leave_out_the_walk_level_that_coarse_repeats():
+    coarse = [level(0, 10e-6, 0.45), level(10e-6, 20e-6, 0.60), level(20e-6, 30e-6, 0.70)]
+    fine = [level(20e-6, 30e-6, 0.70), level(30e-6, 40e-6, 0.68)]
+    steps = datasheet.driven_steps(coarse, fine)
+    assert [one["vpp"] for one in steps] == [0.45, 0.60, 0.68, 0.70]
+    assert steps[-1] is fine[0]
+    assert [one["vpp"] for one in datasheet.driven_steps(coarse, [])] == [0.45, 0.60, 0.70]
+
+
 def write_raw(path, columns):
     """An ASCII ngspice raw file of real vectors, the first of them time."""
     names = list(columns)
@@ -335,33 +348,306 @@ def test_startup_plot_without_its_raw_fails(tmp_path):
         datasheet.startup_plot(datasheet.Runs([folder]))
 
 
-def loop_run(base, bands=("25m", "10m")):
-    """Loop-step runs whose envelope rises by 2% with a 2 us lag after the step."""
+# System runs with a known reference step
+
+STEP_SHARE = 0.06
+STEP_TAU_S = 5e-6
+SYSTEM_HZ = 2e6
+READY_S, WINDOW_S, STEP_AFTER_S, END_S = 5e-6, 30e-6, 40e-6, 105e-6
+
+
+def system_figures(band, number):
+    """Figures of a system run, distinct at each range and corner so that a swap shows."""
+    margin = 60.5 + number + (10 if band == "10m" else 0)
+    crossover = 100.0 + 10 * number
+    return {"ready_us": 1e6 * READY_S, "phase_margin_deg": margin, "crossover_krad_s": crossover,
+            "crossover_period_us": 2e3 * math.pi / crossover, "window_periods": 1.5 + number / 10,
+            "ripple_pct": 0.8, "drift_share": 0.05 + number / 100, "step_pct": 100 * STEP_SHARE,
+            "vpp_v": 0.60 + number / 100 + (0.05 if band == "10m" else 0), "freq_raw_ppm": -30.0 - number,
+            "integrator_ppm": -36.0, "freq_error_ppm": 1e6 * ((1 - 1e-6 * (30 + number)) / (1 - 36e-6) - 1)}
+
+
+def system_run(base, skip=(), changes=None):
+    """System runs at every corner of both ranges whose gate envelope steps up by STEP_SHARE with one
+    time constant STEP_AFTER_S after CLOCK_READY rises; changes replaces a run's post.log lines."""
     folder = base / "run"
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
-    for band in bands:
-        frequency = 25e6 if band == "25m" else 10e6
-        place = folder / "spec" / f"loop_step_{band}" / "ss_085C_1v62"
-        place.mkdir(parents=True)
-        step_at = 260 / frequency
-        time = numpy.linspace(0, 1000 / frequency, 1000 * 24 + 1)
-        rise = numpy.where(time > step_at, 0.02 * (1 - numpy.exp(-(time - step_at) / 2e-6)), 0)
-        write_raw(place / "loop_step.raw", {"time": time, "v(xi)": 0.6 + 0.35 * (1 + rise) * numpy.sin(
-            2 * math.pi * frequency * time)})
-        (place / "run.log").write_text(f"frequency_hz = {frequency:g}\nstep_at_s = {step_at:.9g}\n")
+    time = numpy.linspace(0, END_S, round(END_S * SYSTEM_HZ) * 20 + 1)
+    step_at = READY_S + STEP_AFTER_S
+    after = numpy.clip(time - step_at, 0, None)
+    gate = 0.6 + 0.35 * (1 + STEP_SHARE * (1 - numpy.exp(-after / STEP_TAU_S))) * numpy.sin(
+        2 * math.pi * SYSTEM_HZ * time)
+    for band in ("25m", "10m"):
+        for number, corner in enumerate(datasheet.CORNERS):
+            if (band, corner) in skip:
+                continue
+            place = folder / "spec" / f"system_{band}" / corner
+            place.mkdir(parents=True)
+            vdd = datasheet.corner_volts(corner)
+            ready = vdd * numpy.clip((time - READY_S) / 100e-9 + 0.5, 0, 1)
+            write_raw(place / "system.raw", {"time": time, "v(clk)": numpy.zeros_like(time), "v(xi)": gate,
+                                             "v(clock_ready)": ready})
+            (place / "cells.spice").write_text("* The cells of bench system\n* haaxo_core, extracted by the project\n")
+            (place / "run.log").write_text(f"crystal_hz = {SYSTEM_HZ:g}\nripple_window_s = {WINDOW_S:g}\n"
+                                           f"step_after_s = {STEP_AFTER_S:g}\n")
+            lines = [f"{name} = {value:.6g}" for name, value in system_figures(band, number).items()]
+            if changes and (band, corner) in changes:
+                lines = changes[(band, corner)](lines)
+            (place / "post.log").write_text("\n".join(lines) + "\n")
     return str(folder)
 
 
-def test_loop_plot_reads_both_ranges(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
-    name, _, results = datasheet.loop_plot(datasheet.Runs([loop_run(tmp_path)]))
-    assert results["25m"]["final_pct"] == pytest.approx(2, abs=0.1)
-    assert results["10m"]["vpp_before_v"] == pytest.approx(0.7, rel=1e-3)
-    assert os.path.getsize(tmp_path / name) < datasheet.LARGEST_PNG
+def expected_change(moment):
+    """The bench's envelope change (%) over one cycle from moment, read at the cycle's middle."""
+    middle = moment + 0.5 / SYSTEM_HZ
+    return 100 * STEP_SHARE * (1 - math.exp(-middle / STEP_TAU_S)) if middle > 0 else 0.0
 
 
-def test_loop_plot_without_the_10m_run_fails(tmp_path, monkeypatch):
+def test_corner_volts_reads_the_name():
+    assert datasheet.corner_volts("ss_n40C_1v62") == 1.62
+    assert datasheet.corner_volts("ff_085C_1v98") == 1.98
+    with pytest.raises(MeasureError, match="no supply"):
+        datasheet.corner_volts("nokit_typical")
+
+
+def test_system_step_follows_the_known_response(tmp_path):
+    runs = datasheet.Runs([system_run(tmp_path)])
+    result = datasheet.system_step(runs, "10m", "ss_085C_1v62")
+    assert result["level_v"] == pytest.approx(0.7, rel=1e-3)
+    assert result["phase_margin_deg"] == pytest.approx(72.5)
+    times, changes = result["time_s"], result["change_pct"]
+    assert times[0] == pytest.approx(-datasheet.LOOP_BEFORE_S + (datasheet.LOOP_MEAN_CYCLES - 1) / 2 / SYSTEM_HZ,
+                                     abs=1.01 / SYSTEM_HZ)
+    assert times[-1] > datasheet.LOOP_AFTER_S
+    cycles = numpy.arange(datasheet.LOOP_MEAN_CYCLES) - (datasheet.LOOP_MEAN_CYCLES - 1) / 2
+    for moment, change in zip(times, changes):
+        expected = numpy.mean([expected_change(moment + one / SYSTEM_HZ) for one in cycles])
+        assert change == pytest.approx(expected, abs=0.03)
+    assert changes[-1] == pytest.approx(100 * STEP_SHARE, abs=0.05)
+    assert abs(changes[0]) < 0.02
+
+
+def test_loop_lines_give_every_corner_in_both_ranges(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
-    with pytest.raises(MeasureError, match="no run of loop_step_10m"):
-        datasheet.loop_plot(datasheet.Runs([loop_run(tmp_path, ("25m",))]))
+    lines = datasheet.loop_lines(datasheet.Runs([system_run(tmp_path)]))
+    text = "\n".join(lines)
+    assert os.path.getsize(tmp_path / "datasheet_loop_step.png") < datasheet.LARGEST_PNG
+    assert "10 to 13 uA" in text and "30 us at 25 MHz" in text and "extracted core" in text
+    rows = [lines[index:index + 9] for index, line in enumerate(lines) if line.startswith("   * - ") and
+            "MHz" in line]
+    assert len(rows) == 8
+    assert rows[0][1] == "     - tt_027C_1v80" and rows[0][2] == "     - 60.5"
+    assert rows[6][1] == "     - ss_085C_1v62" and rows[6][2] == "     - 72.5"
+    assert rows[7][3] == "     - 130.0 (48 us)" and rows[7][6] == "     - 0.080" and rows[7][7] == "     - +6.00"
+
+
+def test_loop_caption_names_the_netlist_that_ran(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
+    folder = system_run(tmp_path)
+    cells = os.path.join(folder, "spec", "system_10m", "ss_085C_1v62", "cells.spice")
+    with open(cells, "w") as handle:
+        handle.write("* The cells of bench system\n* haaxo_core\n")
+    text = "\n".join(datasheet.loop_lines(datasheet.Runs([folder])))
+    assert "on the core's schematic and the extracted core at each corner" in text
+    os.remove(cells)
+    with pytest.raises(MeasureError, match="cannot read .*cells.spice"):
+        datasheet.loop_plot(datasheet.Runs([folder]))
+
+
+def test_loop_without_a_run_fails_and_names_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
+    runs = datasheet.Runs([system_run(tmp_path, skip=[("10m", "ss_n40C_1v62")])])
+    with pytest.raises(MeasureError, match="no run of system_10m at ss_n40C_1v62"):
+        datasheet.loop_plot(runs)
+    folder = system_run(tmp_path / "noraw")
+    os.remove(os.path.join(folder, "spec", "system_25m", "ff_085C_1v98", "system.raw"))
+    with pytest.raises(MeasureError, match="cannot read .*system_25m/ff_085C_1v98/system.raw"):
+        datasheet.loop_plot(datasheet.Runs([folder]))
+
+
+def test_loop_with_a_garbled_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
+
+    def garble(lines):
+        return [line.replace("phase_margin_deg = 62.5", "phase_margin_deg = 6z.5") for line in lines]
+
+    runs = datasheet.Runs([system_run(tmp_path, changes={("25m", "ss_085C_1v62"): garble})])
+    with pytest.raises(MeasureError, match="phase_margin_deg = 6z.5 is not a number"):
+        datasheet.loop_plot(runs)
+
+
+def test_loop_without_a_fit_says_why_and_otherwise_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
+    figures = set(datasheet.LOOP_FIGURES)
+
+    def unfitted(lines):
+        return [line for line in lines if line.split(" = ")[0] not in figures] + ["no loop figures: too small"]
+
+    runs = datasheet.Runs([system_run(tmp_path / "told", changes={("25m", "ff_085C_1v98"): unfitted})])
+    text = "\n".join(datasheet.loop_lines(runs))
+    assert "ff_085C_1v98, no fit" not in text and "25 MHz, ff_085C_1v98: too small." in text
+    assert text.count("no fit") == 6
+
+    def dropped(lines):
+        return [line for line in lines if not line.startswith("drift_share")]
+
+    runs = datasheet.Runs([system_run(tmp_path / "untold", changes={("10m", "tt_027C_1v80"): dropped})])
+    with pytest.raises(MeasureError, match="printed no drift_share"):
+        datasheet.loop_plot(runs)
+
+
+def test_loop_refuses_a_raw_that_disagrees_with_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
+
+    def late(lines):
+        return [line.replace("ready_us = 5", "ready_us = 5.5") for line in lines]
+
+    runs = datasheet.Runs([system_run(tmp_path, changes={("10m", "ff_085C_1v98"): late})])
+    with pytest.raises(MeasureError, match="printed ready_us = 5.5"):
+        datasheet.loop_plot(runs)
+
+
+def test_loop_refuses_an_unstable_fit(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
+
+    def negative(lines):
+        return [line.replace("phase_margin_deg = 60.5", "phase_margin_deg = -3") for line in lines]
+
+    runs = datasheet.Runs([system_run(tmp_path, changes={("25m", "tt_027C_1v80"): negative})])
+    with pytest.raises(MeasureError, match="no fit of a stable loop"):
+        datasheet.loop_plot(runs)
+
+
+def test_frequency_lines_give_raw_share_and_circuit(tmp_path):
+    lines = datasheet.frequency_lines(datasheet.Runs([system_run(tmp_path)]))
+    at = lines.index("   * - 25 MHz")
+    assert lines[at:at + 5] == ["   * - 25 MHz", "     - tt_027C_1v80", "     - -30.00", "     - -36.00", "     - +6.00"]
+    assert "     - -33.00" in lines
+
+
+def test_frequency_lines_refuse_figures_that_do_not_add_up(tmp_path):
+    def wrong(lines):
+        return [line.replace("freq_error_ppm = 6", "freq_error_ppm = -66") for line in lines]
+
+    runs = datasheet.Runs([system_run(tmp_path, changes={("10m", "tt_027C_1v80"): wrong})])
+    with pytest.raises(MeasureError, match="is not freq_error_ppm"):
+        datasheet.frequency_lines(runs)
+
+
+def test_drive_lines_use_the_closed_loop_amplitude(tmp_path):
+    text = " ".join(datasheet.drive_lines(datasheet.Runs([system_run(tmp_path)])))
+    # 25 MHz, 60 ohm, 11 pF: 0.60 Vpp at tt gives 60 (w 11p 0.6)^2 / 2
+    low = 60 * (2 * math.pi * 25e6 * 11e-12 * 0.60) ** 2 / 2 * 1e6
+    high = 60 * (2 * math.pi * 25e6 * 11e-12 * 0.63) ** 2 / 2 * 1e6
+    assert f"0.600 to 0.630 Vpp gives {low:.3g} uW (tt_027C_1v80) to {high:.3g} uW (ff_085C_1v98)" in text
+    assert "10 MHz with R1 = 150 ohm the closed-loop amplitude of 0.650 to 0.680 Vpp" in text
+
+
+def ac_run(base, readings):
+    """ac_25m and ac_10m runs that print ibias_v, one reading a corner."""
+    folder = base / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    for band in ("25m", "10m"):
+        for corner, reading in zip(datasheet.CORNERS, readings):
+            place = folder / "spec" / f"ac_{band}" / corner
+            place.mkdir(parents=True)
+            (place / "run.log").write_text(f"pin_dc_v = 0.61\nibias_v = {reading}\n")
+    return str(folder)
+
+
+@pytest.mark.parametrize("readings, words", [
+    (("0.76", "0.83", "0.79", "0.70"), "0.70 V (ff_085C_1v98) to 0.83 V (ss_n40C_1v62)"),
+    (("0.76", "0.70", "0.79", "0.83"), "0.70 V (ss_n40C_1v62) to 0.83 V (ff_085C_1v98)"),
+])
+def test_ibias_lines_give_the_range_over_the_corners(tmp_path, readings, words):
+    assert words in datasheet.ibias_lines(datasheet.Runs([ac_run(tmp_path, readings)]))[-1]
+
+
+def test_ibias_lines_refuse_a_garbled_or_missing_reading(tmp_path):
+    runs = datasheet.Runs([ac_run(tmp_path / "garbled", ("0.76", "0.8x", "0.79", "0.70"))])
+    with pytest.raises(MeasureError, match="ibias_v = 0.8x is not a number"):
+        datasheet.ibias_lines(runs)
+    folder = ac_run(tmp_path / "missing", ("0.76", "0.83", "0.79", "0.70"))
+    shutil.rmtree(os.path.join(folder, "spec", "ac_10m", "ss_085C_1v62"))
+    with pytest.raises(MeasureError, match="no run of ac_10m at ss_085C_1v62"):
+        datasheet.ibias_lines(datasheet.Runs([folder]))
+
+
+# Records runs
+
+
+def records_folder(base, name, bench, corners, text):
+    """A records out folder of one bench at some corners, each with one log."""
+    folder = base / name
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    for corner in corners:
+        place = folder / "spec" / bench / corner
+        place.mkdir(parents=True)
+        (place / ("command.log" if bench == "model_records" else "run.log")).write_text(text(corner))
+    return str(folder)
+
+
+def test_records_lines_say_when_the_runs_are_absent(tmp_path):
+    runs = datasheet.Runs([run_folder(tmp_path, "case")])
+    assert datasheet.overtone_lines(runs)[-1] == "The overtone records runs (``make records``) were not in these runs."
+    assert datasheet.model_startup_lines(runs)[-1] == (
+        "The model's records run (``make records``) was not in these runs.")
+
+
+def test_overtone_lines_give_each_corner_and_range(tmp_path):
+    folders = [run_folder(tmp_path, "case")]
+    for band, boost in (("25m", 900), ("10m", 2500)):
+        for number, corner in enumerate(datasheet.CORNERS[:3]):
+            folders.append(records_folder(tmp_path, f"overtone_{band}.{corner}", f"overtone_{band}", [corner],
+                                          lambda _, b=boost, n=number: f"rneg_boost_ohm = {b + n}\n"
+                                                                       f"rneg_overtone_ohm = {-20 - n}\n"))
+    lines = datasheet.overtone_lines(datasheet.Runs(folders))
+    at = lines.index("   * - ss_085C_1v62")
+    assert lines[at + 1:at + 5] == ["     - 902", "     - -22", "     - 2,502", "     - -22"]
+    at = lines.index("   * - ff_085C_1v98")
+    assert lines[at + 1:at + 5] == ["     - not run"] * 4
+
+
+def model_log(corner):
+    lines = ["startup_25m_r1_60_ms = 0.71", "startup_25m_r1_180_ms = 1.25", "startup_10m_r1_150_ms = 1.1",
+             "startup_10m_r1_450_ms = 1.9"]
+    if corner == "ss_085C_1v62":
+        lines += ["not_ready_25m_r1_240 = 1", "compressed_25m_r1_240_vpp = 0.331", "flag_rises_25m_r1_240 = 0"]
+    else:
+        lines.append("startup_25m_r1_240_ms = 1.6")
+    if corner == "ss_n40C_1v62":
+        lines += ["not_ready_10m_r1_600 = 1", "compressed_10m_r1_600_vpp = 0.4", "flag_rises_10m_r1_600 = 2"]
+    else:
+        lines.append("startup_10m_r1_600_ms = 2.4")
+    return "\n".join(lines) + "\n"
+
+
+def test_model_startup_lines_name_the_corners_that_never_flag(tmp_path):
+    folder = records_folder(tmp_path, "model_records", "model_records", datasheet.CORNERS, model_log)
+    lines = datasheet.model_startup_lines(datasheet.Runs([run_folder(tmp_path, "case"), folder]))
+    assert "     - 4 x R1" in lines
+    at = lines.index("     - ss_085C_1v62")
+    assert lines[at + 1:at + 4] == ["     - 0.71 ms", "     - 1.25 ms", "     - never flags (0.331 Vpp)"]
+    assert "     - not ready (flag rose 2 times)" in lines
+    assert lines[-1].startswith("With 4 x R1 the flag never rises at 25 MHz at ss_085C_1v62. Runs [2]")
+
+
+def test_model_startup_lines_refuse_a_missing_figure(tmp_path):
+    folder = records_folder(tmp_path, "model_records", "model_records", datasheet.CORNERS,
+                            lambda corner: model_log(corner).replace("flag_rises_25m_r1_240 = 0\n", ""))
+    with pytest.raises(MeasureError, match="printed no flag_rises_25m_r1_240"):
+        datasheet.model_startup_lines(datasheet.Runs([folder]))
+
+
+def test_overtone_lines_refuse_a_garbled_figure_or_an_empty_run(tmp_path):
+    garbled = records_folder(tmp_path, "garbled", "overtone_25m", ["tt_027C_1v80"],
+                             lambda _: "rneg_boost_ohm = 900\nrneg_overtone_ohm = -2O\n")
+    with pytest.raises(MeasureError, match="rneg_overtone_ohm = -2O is not a number"):
+        datasheet.overtone_lines(datasheet.Runs([garbled]))
+    empty = records_folder(tmp_path, "empty", "overtone_10m", ["ss_n40C_1v62"], lambda _: "")
+    os.remove(os.path.join(empty, "spec", "overtone_10m", "ss_n40C_1v62", "run.log"))
+    with pytest.raises(MeasureError, match="holds no log"):
+        datasheet.overtone_lines(datasheet.Runs([empty]))
