@@ -221,17 +221,18 @@ to 13 uA.
 phase margin and crossover of the loop that has them, an integrator with one pole
 (w_c / (s (1 + s tau))). The same poles, fitted to the approach before the step, tell how much of
 the loop's own settling is left in the ripple window. The drift share is that drift over the
-ripple. Rows ``loop_window_*`` check that the window spans at least one period of the crossover,
-so that the ripple is not read over a fraction of a swing, and rows ``loop_settled_*`` that the
-drift is a small share of the ripple.
+ripple. The window should span at least one period of the crossover, so that the ripple is not
+read over a fraction of a swing, and the drift should stay under a fifth of the ripple. Both hold
+at tt and ss_n40C_1v62 but not at the hot corners, where the loop is slowest, and that item stays
+open (``signoff/pending``).
 
 .. include:: datasheet_loop_step.rst
 
 Frequency
 ~~~~~~~~~
 
-The system benches read the clock frequency over the first cycles after CLOCK_READY, at steps of
-T/250 or less. The trapezoidal rule lowers a resonance by about (w h)^2/12 at a step h, so
+The system benches read the clock frequency over the first 120 cycles after CLOCK_READY, at steps
+of T/100 or less. The trapezoidal rule lowers a resonance by about (w h)^2/12 at a step h, so
 ``benches/system.py`` adds that share up over the steps that the run took and takes it out of
 the reading. Rows ``main_10m`` and ``main_25m`` judge the circuit's own error, which is the raw
 reading less the integrator's share.

@@ -49,16 +49,16 @@ First review
        after handover while CLOCK_READY stays high.
      - Serious
      - A lost flag brings boost back at once and drops CLOCK_READY, and the sequence restarts.
-     - ``make records``: bench ``handover`` (the system deck, 600 us at T/50) with R1 = 180 and
-       240 ohm at ss_085C_1v62, recorded in ``doc/records.rst``: the amplitude stays under the
-       flag with boost on, so CLOCK_READY never rises. Open in ``signoff/pending``
-       (weak_crystal).
+     - ``make records``: bench ``handover`` with R1 = 180 ohm at ss_085C_1v62, where CLOCK_READY
+       rises once and stays (R12), and the model's start-up at 3 and 4 times R1 at every corner
+       in both ranges (R27), both in ``doc/records.rst``. A 25 MHz crystal of 240 ohm never
+       flags at ss_085C_1v62, which the datasheet states.
    * - R6
      - With EN tied high through the supply ramp the flops start anywhere, so CLOCK_READY can
        start high.
      - Serious
      - Reset is EN low or bias_ok low.
-     - Project row powerup_ready_low. The logic's reset test (logic_reset) is not built yet.
+     - Project row powerup_ready_low and row logic_reset (the Icarus reset test).
    * - R7
      - The transistor start-up bench never starts from 1 uV: the enable step kicks the crystal to
        80 uV, and device bypass freezes microvolt signals.
@@ -127,12 +127,11 @@ Second review
        short against the loop's period.
      - Serious
      - The regulator's filter has a time constant of 1.39 us (``regulator_drive`` at tt), so its
-       pole sits about 70 times above the loop's crossover near 26 krad/s, set by the crystal's
-       envelope (270 us at 25 MHz, 676 us at 10 MHz) and a loop gain near 7. The loop is then
-       close to first order; by our estimate the XO-XI self-bias adds a pole near 67 krad/s,
-       which costs about 20 degrees of margin. A bias-step run over two loop periods, in both ranges, is not built
-       yet.
-     - ``signoff/pending`` (loop_step).
+       pole sits well above the loop's crossover. The system benches now step IBIAS from 10 to
+       13 uA once the loop has settled and read the ripple over at least one period of the
+       crossover before the step (R21).
+     - Project rows loop_margin_10m and loop_margin_25m (``system_*``), and the window left open
+       at the hot corners (loop_window).
 
 Review of the first whole circuit
 ---------------------------------
@@ -171,9 +170,7 @@ from the CI run named in ``README.md`` unless a record is named.
        The coarse levels reach 0.85 Vpp, so the hot slow corner is bracketed too. The system
        benches print the closed-loop amplitude beside it.
      - Rows vpp_10m, vpp_25m and their mismatch rows. The closed-loop amplitudes and the
-       differences are in ``README.md``. The driven bench reads 9 to 24% above the closed loop,
-       because its levels do not settle; listed (amplitude_settling) after three recorded
-       attempts in ``doc/records.rst``.
+       differences are in ``README.md``. The levels now settle before they are read (R19, R20).
    * - R11
      - The running load read 8.65 pF at ss_085C_1v62 before extraction, and the extraction adds
        about 1 pF to each pin.
@@ -197,10 +194,8 @@ from the CI run named in ``README.md`` unless a record is named.
        step between two long levels, for the margin of the loop w_c H(s)/s with
        w_c = A0 S / (2 L1), but only with long levels. A closed-loop reference step is run at
        ss_085C_1v62 in both ranges.
-     - ``make records`` (``loop_step_25m``, ``loop_step_10m``): one overshoot of 5.4% and 4.1% of
-       the excursion, about 63 and 65 degrees for a two-pole loop. Rows loop_margin_10m and
-       loop_margin_25m have no figure in CI, because the ordinary driven run does not settle;
-       listed.
+     - Rows loop_margin_10m and loop_margin_25m at the four corners, from the reference step in
+       the system benches (R21).
    * - R14
      - Mismatch could lift the flag to the regulated amplitude, or move the squarer's duty, and
        no run covered either.
@@ -219,11 +214,95 @@ from the CI run named in ``README.md`` unless a record is named.
      - The power-up bench averages each node over the crystal's period, because an oscillation
        starting up at ss_n40C_1v98 read as a bias still moving. The MIM units grew to 18.6 um for
        the load at the fast cold crossing.
-     - ``make crossings``, recorded in ``doc/records.rst``. The 25 MHz driven bench gives no figure
-       at ff_n40C_1v98 (its fine steps 0.0216 Vpp apart); listed.
+     - ``make crossings``, recorded in ``doc/records.rst``. The 25 MHz driven bench at
+       ff_n40C_1v98 first gave no figure (its fine steps 0.0216 Vpp apart) and gave 0.628 Vpp
+       once it stepped at T/25.
    * - R17
      - A 1 uA sense unit raced an always-on PMOS of 0.5 to 1 uA to clear the flag without bias.
      - Serious
      - The clear follows the inverse of BIAS_OK, so no ratio is left.
      - ``regulator_drive`` at ff_n40C_1v98 in ``doc/records.rst`` and row flag_ratio_mismatch,
        where the flag must rise in every sample.
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model, the logic's flow and the datasheet were read at their landing, with a
+CI rerun on a fresh clone of f30a8d5. Figures below are from the CI run named in ``README.md``
+unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - A driven level's abs(Rneg) approached its settled value over 20 to 60 us, and then wandered
+       by about 2 ohm for hundreds of microseconds.
+     - Serious
+     - The attenuator's bias resistor went from 2 Mohm to 95 kohm, which took the regulator's
+       own loop out of the detector's bias corner, and the self-bias resistor from 250 to
+       120 kohm (``doc/design_notes.rst``).
+     - The 300 us levels before and after, ``settling_25m`` and ``settling_10m`` in
+       ``doc/records.rst``.
+   * - R20
+     - The driven bench read its levels before they settled, 9 to 24% above the closed loop.
+     - Serious
+     - The driven bench reads each level once it has settled, prints how far abs(Rneg) moved
+       over the read window and refuses a level that moved by more than 2% of R1.
+     - Rows vpp_10m, vpp_25m and their mismatch rows. ``README.md`` prints the driven and the
+       closed-loop amplitude side by side.
+   * - R21
+     - The ripple rows read a window a tenth of the loop's settling, and the margin rows had no
+       figure.
+     - Serious
+     - The system benches let the envelope settle after the handover, read the ripple over at
+       least one period of the loop's crossover, then step IBIAS from 10 to 13 uA and fit the
+       envelope's response with two closed-loop poles. The regulator's cut gain went from six
+       to nine times its excess current, which raised the 10 MHz loop's crossover from about
+       13 krad/s, and the attenuator's bias resistor went on to 95 kohm so that the regulator's
+       inner loop does not ring.
+     - Rows loop_10m and loop_25m, and project rows loop_margin_10m and loop_margin_25m at the
+       four corners. The system benches print the window over the crossover period and the
+       approach left in it. At the hot corners the window is shorter than a period, which stays
+       listed (loop_window). The long closed-loop confirmation is in ``doc/records.rst``.
+   * - R22
+     - CLOCK_READY stays high down to the flag's fall, but duty was read only at 0.4 Vpp and above.
+     - Serious
+     - None needed in the circuit: at 0.19 Vpp drive the squarer gives 45 to 55% at every corner
+       and in every sample.
+     - Project rows duty_fall and duty_fall_mismatch (``squarer_drive`` at 0.19 Vpp).
+   * - R23
+     - The frequency error was mostly the trapezoidal rule's own lowering of the resonance.
+     - Minor
+     - ``system.py`` works out the integrator's share from the steps it read the frequency over
+       and gives ``freq_error_ppm`` less that share, with the raw reading beside it.
+     - Rows main_10m and main_25m (``freq_error_ppm``, ``freq_raw_ppm``, ``integrator_ppm``).
+   * - R24
+     - The bench crystal's open arm charged C1 through the switch's off resistance.
+     - Minor
+     - The arm's far end is held on XI until it is connected, and the start-up run dropped its
+       cosine kick.
+     - Row main_tt and project row startup_efold; ``tests/test_crystal.py``.
+   * - R25
+     - The model read the flag's fall 13% below ``regulator_drive``.
+     - Minor
+     - Both read the fall on two ramp rates and take out the flag's own lag.
+     - ``model_25m`` (``flag_fall_vpp``) and ``regulator_drive`` (``fall_vpp``), within 2.3% of
+       each other at the four corners in the records of ``doc/records.rst``.
+   * - R26
+     - The IBIAS pin voltage and the overtones were not stated.
+     - Minor
+     - None needed in the circuit.
+     - ``ibias_v`` in the AC benches, and ``overtone_25m`` and ``overtone_10m`` in ``make records``;
+       both in the datasheet.
+   * - R27
+     - Four times R1 had been run at one corner in one range.
+     - Minor
+     - None in the circuit. The datasheet names the corner where a crystal of 240 ohm at 25 MHz
+       never flags.
+     - ``model_records`` at the four corners in both ranges, ``doc/records.rst``.

@@ -238,78 +238,175 @@ the flag's fall (at most 0.28 Vpp, at ss_085C_1v62, from ``regulator_drive``), b
 nearest, so the weak crystal keeps CLOCK_READY with boost off. The squarer gives 51.5% duty at
 0.2 Vpp, so the clock stays clean down to the fall.
 
-Closed-loop reference step
---------------------------
+Amplitude loop
+--------------
 
-``make records`` runs ``loop_step_25m`` and ``loop_step_10m`` at ss_085C_1v62: the core and the
-squarer with boost off and the crystal at its nominal R1, kicked near the regulated amplitude,
-left to settle, then IBIAS stepped from 10 to 11 uA. The run holds two loop periods after the step
-(520 us at 25 MHz, 1.37 ms at 10 MHz), at T/40 in both ranges. ``benches/loop_step.py`` reads the
-envelope cycle by cycle, refuses a run whose envelope still drifts by 0.5% over the 200 cycles
-before the step, and gives the final change and the ringing, the largest swing past the final
-level against the step's own excursion. We chose ss_085C_1v62 because the system benches settle
-slowest there after the handover (2.76% of drift in the last 15 us at 25 MHz, against 0.45% at
-tt). No phase-margin figure exists at each corner to pick the least from.
+The system benches in CI step IBIAS from 10 to 13 uA once the loop has settled after the handover
+and fit two closed-loop poles to the envelope's response, on the whole circuit at T/15 (the
+datasheet gives every corner). ``make records`` confirms the fitted margin once on a long
+closed-loop run without the logic at T/40, at the corner with the least margin in the CI run
+named in ``README.md`` (tt_027C_1v80, 25 MHz): ``loop_step_25m`` kicks the crystal near the
+regulated amplitude, reads the envelope over 100 us before the step and fits the same two poles
+after it (``signoff sim benches/records.toml loop_step_25m --corner tt_027C_1v80 --at step=1n
+--samples 0 -j 1``, commit 656a560, 7.6 minutes on one core).
 
 .. list-table::
    :header-rows: 1
 
-   * - Range
+   * - Run
+     - Step
      - Envelope before (Vpp)
-     - Final change
-     - First excursion
-     - Ringing past the final level
-     - CPU time
-   * - 25 MHz
-     - 0.709
-     - +1.59%
-     - -0.55% at 0.48 us
-     - 5.4% of the excursion
-     - 1584 s
-   * - 10 MHz
-     - 0.722
-     - +1.54%
-     - -0.63% at 0.79 us
-     - 4.1% of the excursion
-     - 1749 s
+     - Step of the envelope
+     - Damping
+     - Crossover (krad/s)
+     - Phase margin
+   * - ``loop_step_25m``, T/40, no logic
+     - T/40
+     - 0.6035
+     - +3.31%
+     - 0.889
+     - 79.7
+     - 73.1 degrees
+   * - ``system_25m`` at tt in the CI run named in ``README.md``
+     - T/15
+     - see ``README.md``
+     -
+     -
+     -
+     -
 
-The bias step first pulls the envelope down within a microsecond, and the loop then carries it to
-its new level with one small overshoot. For a loop of an integrator and one pole, an overshoot of
-4 to 5% means a damping of about 0.7 and a phase margin of about 63 to 65 degrees, just over the
-60 degrees that the project rows ask. The rows ``loop_margin_10m`` and ``loop_margin_25m`` stay
-open, because the driven bench makes no margin figure at the corners (see below).
+A second check held the envelope from above at tt in the 10 MHz range at T/25 and at T/15
+(``loop_step_10m`` with ``--at kick=700 --at step=4n`` or ``6.67n``, on the circuit before the
+bias resistor went from 220 to 95 kohm): it settled at 0.6099 and 0.6104 Vpp, 0.08% apart, so the
+coarse step of the system benches does not move the regulated envelope.
 
 Settling of the driven levels
 -----------------------------
 
-The driven bench reads abs(Rneg) 3 us into each level. The regulator and the bias take 15 to
-20 us together to settle there: in a 150 us run at one level (ss_085C_1v62, 10 MHz, all nodes
-saved) the regulator's filter and cut nodes moved 22 mV between 30 and 60 us and were still, and
-the gate's DC level kept moving by a few millivolts to the end. So the driven bench reads the
-amplitude high: 9 to 24% above the closed-loop system benches in the CI run named in
-``README.md``, for example 0.715 against 0.628 Vpp at tt (25 MHz) and 0.653 against 0.527 Vpp at
-ss_n40C_1v62 (25 MHz). Three attempts to settle the levels within the CPU budget have failed:
+``make records`` holds one driven level for 300 us from cold (``settling_25m`` and
+``settling_10m``, the driven bench's drive with a single level), saving the regulator's and the
+bias's inner nodes and the pins, at tt_027C_1v80 and ss_085C_1v62. The first set ran on the circuit
+of commit f30a8d5 (2 Mohm detector bias resistor, 250 kohm self-bias, cut six times the excess),
+the second on the circuit of commit 32654e8 (95 kohm, 120 kohm, nine times), each with
+``signoff sim benches/records.toml settling_25m --corner CORNER --samples 0 -j 1 --at drive=D``.
+abs(Rneg) is averaged over ten cycles. "Within 2% of R1" is the time after which every ten-cycle
+mean stays within 2% of R1 of the mean over the last 100 us.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Result
-   * - Self-bias resistor cut from 2 Mohm to 250 kohm (commit a07dd28), so that the gate's DC
-       level settles in about 4 us
-     - abs(Rneg) still drifts through each level. Read with the long levels of the next attempt,
-       it approaches its settled value with a time constant of about 120 us at tt (25 MHz)
-   * - Long loop levels of 30 to 40 us (``loop_step = 1``)
-     - 295 CPU-seconds at tt (25 MHz), five times the budget of a run, and abs(Rneg) still drifts
-       29.9 us into a level
-   * - A fit of each level's approach to its settled value, with an external servo that holds the
-       detector gate's DC level while the first level settles (``natural`` steps released from it)
-     - No bracket at tt (10 MHz), "still drifts" at tt (25 MHz), and no figure at ss_085C_1v62 in
-       either range; not kept
+   * - Range, corner, circuit
+     - Drive (mA)
+     - Gate (Vpp)
+     - abs(Rneg) at 10 / 20 / 50 us (ohm)
+     - Final (ohm)
+     - Spread of the ten-cycle means (ohm)
+     - Within 2% of R1
+   * - 25 MHz, tt, before
+     - 1.10
+     - 0.629
+     - 116.6 / 86.2 / 65.3
+     - 64.3
+     - 0.80
+     - never (298 us)
+   * - 25 MHz, tt, after
+     - 1.07
+     - 0.609
+     - 65.0 / 53.0 / 53.2
+     - 53.0
+     - 0.15
+     - 17.2 us
+   * - 25 MHz, ss_085C_1v62, before
+     - 1.35
+     - 0.750
+     - 85.1 / 64.9 / 43.7
+     - 42.1
+     - 2.03
+     - never (300 us)
+   * - 25 MHz, ss_085C_1v62, after
+     - 1.28
+     - 0.706
+     - 62.2 / 51.5 / 51.4
+     - 50.5
+     - 0.39
+     - 20 us, then outside by the spread
+   * - 10 MHz, tt, before
+     - 0.41
+     - 0.638
+     - 318.2 / 212.7 / 165.2
+     - 154.6
+     - 2.16
+     - never (227 us)
+   * - 10 MHz, tt, after
+     - 0.39
+     - 0.604
+     - 233.6 / 196.9 / 194.8
+     - 195.5
+     - 0.20
+     - 18.5 us
+   * - 10 MHz, ss_085C_1v62, before
+     - 0.52
+     - 0.795
+     - 189.4 / 91.7 / 33.1
+     - 30.4
+     - 2.46
+     - never (286 us)
+   * - 10 MHz, ss_085C_1v62, after
+     - 0.46
+     - 0.688
+     - 209.1 / 190.7 / 187.8
+     - 188.7
+     - 0.59
+     - 14.5 us
 
-The vpp rows pass on the driven readings, whose error is well inside the 0.4 to 0.9 Vpp window, and
-the closed-loop amplitude is printed beside them in ``README.md``. The item stays listed
-(amplitude_settling).
+The node behind the tail was the detector gate. Before the change, at tt in the 10 MHz range, it
+sat 28.2 mV below the reference 3 us into the level, 6.3 mV at 10 us, 2.5 mV at 20 us and 0.5 mV
+at 40 us, while the gate's DC level at XI fell from 0.478 to 0.387 V. The cut lowers the
+amplifier's current, XI's DC level falls, and the attenuator's high-pass (2 Mohm against about
+1.3 pF, 2.6 us) passes the fall to the detector, which then sees less amplitude and cuts less.
+That path has a gain of about ten inside the regulator, which turned the 2.6 us corner into an
+approach of about 20 us, and the 2 Mohm node then wandered, which the spread of 0.8 to 2.5 ohm
+shows. After the change the detector gate stays within 0.6 mV of the reference from 3 us on, and
+XI's DC level settles in about 20 us (0.445, 0.408, 0.397 and 0.396 V at 3, 10, 20 and 40 us).
+
+A level from cold still takes 14 to 20 us to come within 2% of R1, not 10 us. Most of that is the
+gate's DC level falling by 50 to 100 mV from the zero-amplitude bias through the self-bias
+resistor, while the regulator's filter (1.4 us) follows. The driven bench therefore holds each
+level until two successive read windows agree, and its fine levels, which start from a settled
+neighbour 0.008 to 0.013 Vpp away, move by at most 1.3 ohm over their read window in the CI run
+named in ``README.md``. The three changes tried on the way are in ``doc/design_notes.rst``; the
+from-cold figure stays listed in ``signoff/pending`` (driven_level_settling).
+
+Third overtone
+--------------
+
+An AT-cut crystal also has a third overtone near three times its fundamental, with a motional
+resistance several times the fundamental's. The oscillator can start on it where abs(Rneg) at
+three times the frequency exceeds that resistance. ``make records`` runs ``overtone_25m`` and
+``overtone_10m`` (boost on, zero amplitude, C0 of the range across the pins, one AC point at the
+fundamental and one at three times it) at the four corners, on the circuit of commit 32654e8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 25 MHz range: abs(Rneg) at 25 / 75 MHz (ohm)
+     - 10 MHz range: abs(Rneg) at 10 / 30 MHz (ohm)
+   * - tt_027C_1v80
+     - 430.8 / 53.8
+     - 1838.9 / 235.9
+   * - ss_n40C_1v62
+     - 453.6 / 57.2
+     - 1923.4 / 248.9
+   * - ss_085C_1v62
+     - 374.9 / 45.2
+     - 1597.6 / 196.0
+   * - ff_085C_1v98
+     - 416.7 / 51.9
+     - 1775.0 / 227.0
+
+A third overtone whose motional resistance exceeds 57 ohm (75 MHz) or 249 ohm (30 MHz) cannot
+start at any corner, and one under 45 ohm or 196 ohm could start at every corner.
 
 Bad inputs
 ----------
@@ -382,30 +479,45 @@ puts CLOCK_READY about 50 us late by its own estimate. Most of the 71 us is that
 Start-up against R1, model
 --------------------------
 
-``make records`` runs ``model_records`` at ss_085C_1v62, the slowest-starting corner of CI
-(model_25m gives 0.772 ms there against 0.599 to 0.670 ms at the other three). It makes the block
-runs once and then runs the model from 1 uV at the gate for each R1 of a 25 MHz crystal with
-C1 = 5 fF and C0 = 3 pF, to CLOCK_READY or to 4 ms.
+``make records`` runs ``model_records`` at the four corners (``signoff sim benches/records.toml
+model_records --corner tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_085C_1v98 --samples 0 -j 1``, on
+the circuit of commit 32654e8). At each corner it makes the block runs once and then runs the
+model from 1 uV at the gate to CLOCK_READY or to 4 ms, for a crystal of C1 = 5 fF at one, three
+and four times its nominal R1 in each range. The flag's rise and fall are the model's own block
+readings, with the flag's lag taken out.
 
 .. list-table::
    :header-rows: 1
 
-   * - R1 (ohm)
-     - 20
-     - 60
-     - 120
-     - 180
-     - 240
-   * - Enable to CLOCK_READY (ms)
-     - 0.691
-     - 0.772
-     - 0.945
-     - 1.248
-     - none within 4 ms
+   * - Corner
+     - 25 MHz: 60 / 180 / 240 ohm (ms)
+     - 10 MHz: 150 / 450 / 600 ohm (ms)
+     - Flag rise / fall, 25 MHz (Vpp)
+     - Flag rise / fall, 10 MHz (Vpp)
+   * - tt_027C_1v80
+     - 0.639 / 0.923 / 1.242
+     - 0.965 / 1.148 / 1.278
+     - 0.325 / 0.243
+     - 0.355 / 0.248
+   * - ss_n40C_1v62
+     - 0.593 / 0.827 / 1.055
+     - 0.899 / 1.053 / 1.159
+     - 0.261 / 0.208
+     - 0.294 / 0.212
+   * - ss_085C_1v62
+     - 0.759 / 1.235 / none
+     - 1.119 / 1.390 / 1.605
+     - 0.388 / 0.300
+     - 0.412 / 0.302
+   * - ff_085C_1v98
+     - 0.669 / 0.992 / 1.510
+     - 1.004 / 1.207 / 1.356
+     - 0.384 / 0.276
+     - 0.413 / 0.281
 
-The crystal of the design review with three times its nominal R1 (180 ohm) is ready in 1.25 ms,
-inside the 2 ms of the specification. At 240 ohm, four times the nominal R1, the amplitude
-compresses at 0.331 Vpp with boost on, under the flag's rise at 0.385 Vpp at that corner, so the
-flag never rises and CLOCK_READY never comes. The specification asks for four times R1 only as
-abs(Rneg) at small signal, which the ``rneg_25m`` row meets (315 ohm at this corner); the large
-signal leaves less. We ran no other corner.
+Three times R1 reaches CLOCK_READY at every corner in both ranges, within the specification's
+2 ms. Four times R1 does too, except at 25 MHz and ss_085C_1v62, where the amplitude compresses
+at 0.329 Vpp with boost on, under the flag's rise at 0.388 Vpp, so the flag never rises and
+CLOCK_READY never comes. The specification asks for four times R1 only as abs(Rneg) at small
+signal, which ``rneg_25m`` meets. These runs stop at CLOCK_READY. Whether the flag then holds with
+boost off is the handover run under "Crystal with a grown R1".
