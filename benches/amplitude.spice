@@ -37,7 +37,7 @@ bproduct product 0 v=(v(xi)-v(xo))*v(carrier)
 
 .options method=trap
 .csparam freq={freq} r1_target={target} read={read} slope={slope} jump={jump} step_most={step_most}
-.csparam step_least={step_least}
+.csparam step_least={step_least} near={near}
 .csparam spacing={spacing} fine_most={fine_most} drive_start={drive_start} settle={settle}
 .csparam settle_most={settle_most} hold={hold} hold_most={hold_most} check={check}
 .csparam levels_most={levels_most}
@@ -78,10 +78,13 @@ let fine_begin = 0
 let levels = 0
 let previous = 0
 let previous_vpp = 0
+let previous_drive = 0
 let found = 0
+let extra = 0
 while levels lt $&levels_most
   let level_begin = boundary
   let level_index = length(time) - 1
+  let level_drive = drive
   alter venvelope dc = $&drive
   let boundary = boundary + cycles * period
   let pause = boundary - step
@@ -146,9 +149,22 @@ while levels lt $&levels_most
     end
   else
     let fine = fine + 1
+    if extra gt 0
+      break
+    end
     if crossed gt 0
       let found = 1
-      break
+      * ngspice's averages read a few ohm off the post's exact integration, so a level this close
+      * to R1 may lie on either side of it. One more level as far beyond it makes the bracket hold.
+      if abs(previous - $&r1_target) gt $&near * $&r1_target
+        break
+      end
+      let extra = 1
+      let mirror = previous_drive * previous_drive / drive
+      let drive = mirror
+      let previous = rneg
+      let previous_vpp = vpp
+      continue
     end
   end
 
@@ -163,10 +179,13 @@ while levels lt $&levels_most
     end
   else
     * Jump: most of the way, so that the walk still climbs or falls towards R1. The least jump
-    * carries the walk across the flat abs(Rneg) of a compressed amplifier at the hot corners.
+    * carries the walk across the flat abs(Rneg) of a compressed amplifier at the hot corners, and
+    * gives way near R1 so that the walk cannot jump to and fro across it.
     let size = $&jump * abs(distance)
     if size lt $&step_least
-      let size = $&step_least
+      if abs(distance) gt $&step_least
+        let size = $&step_least
+      end
     end
     if size gt $&step_most
       let size = $&step_most
@@ -179,6 +198,7 @@ while levels lt $&levels_most
   end
   let previous = rneg
   let previous_vpp = vpp
+  let previous_drive = level_drive
 end
 if fine eq 0
   write coarse.raw v(xi) v(xo) v(carrier) v(envelope)

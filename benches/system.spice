@@ -43,14 +43,15 @@ rsince SINCE 0 1T
 bsince 0 SINCE i=u(v(CLOCK_READY)-{vdd/2})
 bdone DONE 0 v=u(v(SINCE)-{tail})
 
-* Trapezoidal integration lowers the frequency by (w h)^2/12, about 200 ppm at T/128, which
-* system.py works out from the steps and takes out. The frequency is read over the first tfine
-* after CLOCK_READY, where two sines in quadrature at 16 times the crystal's frequency, switched
-* onto bare capacitors, hold the error control near T/128 with no step over T/100. The rest of the
-* run takes the coarse step. Voltage sources are used because a behavioural source's capacitor
-* does not bind the step.
-vfine_sine FINE_SINE 0 sin(0 1 {16*fs})
-vfine_cosine FINE_COSINE 0 sin(0 1 {16*fs} 0 0 90)
+* Trapezoidal integration lowers the frequency by (w h)^2/12, 90 to 200 ppm at T/190 to T/128,
+* which system.py works out from the steps and takes out. The frequency is read over the first
+* tfine after CLOCK_READY, where two sines in quadrature at fine_multiple times the crystal's
+* frequency, switched onto bare capacitors, hold the error control near T/(8 fine_multiple) with
+* no step over T/100. The 10 MHz runs need 24 where 16 serves at 25 MHz. The rest of the run takes
+* the coarse step. Voltage sources are used because a behavioural source's capacitor does not
+* bind the step.
+vfine_sine FINE_SINE 0 sin(0 1 {fine_multiple*fs})
+vfine_cosine FINE_COSINE 0 sin(0 1 {fine_multiple*fs} 0 0 90)
 bwindow WINDOW 0 v=u(v(SINCE)-1e-3)*u({tfine*1e6}-v(SINCE))
 sfine_sine FINE_SINE FINE_SINE_LOAD WINDOW 0 window_switch
 sfine_cosine FINE_COSINE FINE_COSINE_LOAD WINDOW 0 window_switch
