@@ -39,7 +39,7 @@ bproduct product 0 v=(v(xi)-v(xo))*v(carrier)
 .csparam freq={freq} r1_target={target} read={read} slope={slope} jump={jump} step_most={step_most}
 .csparam step_least={step_least} near={near}
 .csparam spacing={spacing} fine_most={fine_most} drive_start={drive_start} settle={settle}
-.csparam settle_most={settle_most} hold={hold} hold_most={hold_most} check={check}
+.csparam settle_most={settle_most} hold={hold} hold_fine={hold_fine} hold_most={hold_most} check={check}
 .csparam levels_most={levels_most}
 .control
 save v(xi) v(xo) v(carrier) v(envelope) v(product)
@@ -56,6 +56,7 @@ set filetype=binary
 * Level lengths in whole periods
 let cycles_settle = floor($&settle / period + 0.5)
 let cycles_hold = floor($&hold / period + 0.5)
+let cycles_fine = floor($&hold_fine / period + 0.5)
 let cycles_check = floor($&check / period + 0.5)
 let longest = 0.25 * period + $&settle_most + ($&levels_most - 1) * $&hold_most + 2 * step
 
@@ -160,6 +161,7 @@ while levels lt $&levels_most
         break
       end
       let extra = 1
+      let cycles = cycles_fine
       let mirror = previous_drive * previous_drive / drive
       let drive = mirror
       let previous = rneg
@@ -169,6 +171,10 @@ while levels lt $&levels_most
   end
 
   if fine gt 0
+    * A fine level is held longer before its first check. ngspice's averages over uneven steps
+    * are a few ohm off, so a level that the check passes after 5 us can still be moving.
+    let cycles = cycles_fine
+
     * Fine step: just past R1, within [spacing, fine_most], so that an overshoot still brackets it
     let size = 1.2 * abs(distance) + 0.4 * $&spacing
     if size lt $&spacing
