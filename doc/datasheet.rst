@@ -223,8 +223,8 @@ phase margin and crossover of the loop that has them, an integrator with one pol
 the loop's own settling is left in the ripple window. The drift share is that drift over the
 ripple. The window should span at least one period of the crossover, so that the ripple is not
 read over a fraction of a swing, and the drift should stay under a fifth of the ripple. Both hold
-at tt and ss_n40C_1v62 but not at the hot corners, where the loop is slowest, and that item stays
-open (``signoff/pending``).
+at tt in both ranges and at ss_n40C_1v62 at 10 MHz, but not at the other corners, where the loop
+is slowest, and that item stays open (``signoff/pending``).
 
 .. include:: datasheet_loop_step.rst
 

@@ -6,21 +6,21 @@
    * - Quantity
      - Value
    * - Gate amplitude in the regulated run
-     - 0.628 Vpp
+     - 0.603 Vpp
    * - Power in R1 (Ps)
-     - 36.6 uW
+     - 33.6 uW
    * - Reference current that holds the regulated bias
-     - 4.91 uA
+     - 4.82 uA
    * - Noise current across the pins at 25 MHz
-     - 4.78 pA/sqrt(Hz)
+     - 4.76 pA/sqrt(Hz)
    * - The same as a voltage in series with the arm
-     - 2.89 nV/sqrt(Hz)
+     - 2.88 nV/sqrt(Hz)
    * - Noise factor against R1 (F)
-     - 9.37 (9.7 dB)
+     - 9.33 (9.7 dB)
    * - Crystal Q and loaded Q (QL)
      - 21,221 and 10,610
    * - Frequency pushing by the amplifier's current
-     - 4.41 Hz/uA (0.177 ppm/uA)
+     - 4.48 Hz/uA (0.179 ppm/uA)
    * - Squarer's own input noise at 25 MHz
      - 22.1 nV/sqrt(Hz)
 
@@ -34,26 +34,26 @@
      - Squarer (dBc/Hz)
      - Estimate (dBc/Hz)
    * - 1 kHz
-     - 520
-     - -149.0
-     - -115.8
-     - -143.0
-     - -115.8
+     - 492
+     - -148.6
+     - -116.2
+     - -142.7
+     - -116.1
    * - 10 kHz
-     - 265
-     - -152.7
-     - -141.7
+     - 224
+     - -152.3
      - -143.0
-     - -139.1
+     - -142.7
+     - -139.6
    * - 100 kHz
-     - 110
-     - -152.7
-     - -169.3
-     - -143.0
-     - -142.6
+     - 118
+     - -152.4
+     - -168.6
+     - -142.7
+     - -142.2
    * - 1 MHz
-     - 60
-     - -152.7
+     - 59.7
+     - -152.4
      - -194.5
-     - -143.0
-     - -142.6
+     - -142.7
+     - -142.2

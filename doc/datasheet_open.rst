@@ -6,9 +6,7 @@
 
    * - Item
      - Reason
-   * - ``haaxo:spec:loop_margin_10m``
-     - no phase_margin_deg is made in the ordinary driven run: its levels end before abs(Rneg) settles (the regulator and the bias take 15 to 20 us together, the levels 3 us), and the long loop levels that gave 87.3 degrees at ff_085C_1v98 cost 5 CPU-minutes a run and still drift at tt; the closed-loop reference step at ss_085C_1v62 (make records) overshoots by 4.1% of its excursion, about 65 degrees for a two-pole loop; the model's reference step in model_10m overshoots by 7.2% there in the CI run named in README.md
-   * - ``haaxo:spec:loop_margin_25m``
-     - as loop_margin_10m; the closed-loop reference step at ss_085C_1v62 (make records) overshoots by 5.4% of its excursion, about 63 degrees for a two-pole loop; the model's reference step in model_25m overshoots by 3.1% there in the CI run named in README.md
-   * - ``amplitude_settling``
-     - the driven bench reads vpp_v 9 to 24% above the amplitude that the closed loop settles to in the CI run named in README.md (0.715 against 0.628 Vpp at tt, 25 MHz; 0.650 against 0.527 Vpp at ss_n40C_1v62, 25 MHz), because the regulator and the bias need 15 to 20 us to settle and each level lasts 3 us; the model benches' own driven levels of 13 and 8 us read 0.661 and 0.552 Vpp there, still 5% above the closed loop; the vpp rows pass on these readings, and three recorded attempts (doc/records.rst) have not settled the levels within the CPU budget
+   * - ``loop_window``
+     - the ripple rows loop_10m and loop_25m read the envelope over 140 us (25 MHz) and 240 us (10 MHz) before the reference step; in the system runs of the CI run named in README.md the two-pole fit of the step puts the loop's crossover period inside that window at tt and ss_n40C_1v62 but over it at the hot corners (see doc/records.rst, "Amplitude loop"), where the envelope also still carries part of its approach; a window of one period there costs more CPU time than the budget leaves, and for overdamped responses the fitted crossover is poorly conditioned (11 and 36 krad/s in two tt runs at 10 MHz that differ only in the fine stretch), so no row holds it
+   * - ``driven_level_settling``
+     - a driven level held from cold comes within 2% of R1 of its final abs(Rneg) 14 to 20 us into the level (make records, settling_25m and settling_10m at tt_027C_1v80 and ss_085C_1v62), not 10 us; what is left is the gate's DC level falling from the zero-amplitude bias through the 120 kohm self-bias resistor; three recorded changes (doc/design_notes.rst) took it from never to this, and the driven bench holds each level until it has settled

@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.py from [1] ../ci/main/build/signoff/haaxo, [2] ../ci/main/build/signoff/haaxo_core, [3] build/records/noise_25m, [4] build/records/loop_step_25m, [5] build/records/loop_step_10m. Do not edit.
+.. Written by doc/datasheet.py from [1] ../ci/main/build/signoff/haaxo, [2] ../ci/main/build/signoff/haaxo_core, [3] build/records/noise_25m, [4] build/records/model_records, [5] build/records/overtone_25m.ff_085C_1v98, [6] build/records/overtone_25m.ss_085C_1v62, [7] build/records/overtone_25m.ss_n40C_1v62, [8] build/records/overtone_25m.tt_027C_1v80, [9] build/records/overtone_10m.ff_085C_1v98, [10] build/records/overtone_10m.ss_085C_1v62, [11] build/records/overtone_10m.ss_n40C_1v62, [12] build/records/overtone_10m.tt_027C_1v80. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,55 +14,55 @@
      - Run
    * - ``rneg_10m``: \|Rneg\| at the pins, 10 MHz range, C0 = 2 pF, zero-amplitude bias, boost off.
      - at least 600 ohm
-     - 1256
-     - 1324
-     - 1051
-     - 1204
+     - 1242
+     - 1312
+     - 1039
+     - 1187
      - extracted
      - 1
    * - ``rneg_25m``: \|Rneg\| at the pins, 25 MHz range, C0 = 3 pF, zero-amplitude bias, boost off.
      - at least 240 ohm
-     - 368.3
-     - 388.4
-     - 315.5
-     - 355.3
+     - 366.1
+     - 386.4
+     - 313.7
+     - 352.7
      - extracted
      - 1
    * - ``cload_10m``: Load capacitance between the pins, 10 MHz range, AC.
      - 7.2 to 8.8 pF
-     - 7.846
-     - 8.157
-     - 8.285
-     - 7.509
+     - 7.657
+     - 7.962
+     - 8.141
+     - 7.319
      - extracted
      - 1
    * - ``cload_25m``: Load capacitance between the pins, 25 MHz range, AC.
      - 7.2 to 8.8 pF
-     - 7.931
-     - 8.234
-     - 8.328
-     - 7.589
+     - 7.86
+     - 8.161
+     - 8.274
+     - 7.517
      - extracted
      - 1
    * - ``vpp_10m``: Regulated gate amplitude (peak to peak), 10 MHz range, R1 = 150 ohm, driven bench.
      - 0.4 to 0.9 V
-     - 0.7372
-     - 0.654
-     - 0.8117
-     - 0.7835
+     - 0.6142
+     - 0.5055
+     - 0.6997
+     - 0.714
      - extracted
      - 1
    * - ``vpp_25m``: Regulated gate amplitude (peak to peak), 25 MHz range, R1 = 60 ohm, driven bench.
      - 0.4 to 0.9 V
-     - 0.7145
-     - 0.6504
-     - 0.7921
-     - 0.7756
+     - 0.6008
+     - 0.4953
+     - 0.6876
+     - 0.694
      - extracted
      - 1
    * - ``vpp_10m_mismatch``: Regulated gate amplitude, 10 MHz range, fixed-seed mismatch run.
      - 0.4 to 0.9 V
-     - 0.7206 to 0.7414 (16 samples)
+     - 0.5909 to 0.624 (16 samples)
      - 
      - 
      - 
@@ -70,7 +70,7 @@
      - 1
    * - ``vpp_25m_mismatch``: Regulated gate amplitude, 25 MHz range, fixed-seed mismatch run.
      - 0.4 to 0.9 V
-     - 0.7058 to 0.7193 (16 samples)
+     - 0.5792 to 0.6116 (16 samples)
      - 
      - 
      - 
@@ -78,23 +78,23 @@
      - 1
    * - ``main_10m``: Whole circuit, 10 MHz range: clock after clock_ready against the crystal at 8 pF load.
      - -200 to 200 ppm
-     - -37.1
-     - -46.6
-     - -37.26
-     - -20.53
+     - -26.93
+     - -9.696
+     - -7.27
+     - 12.1
      - extracted
      - 1
    * - ``main_25m``: Whole circuit, 25 MHz range: clock after clock_ready against the crystal at 8 pF load.
      - -200 to 200 ppm
-     - -35.82
-     - -45.79
-     - -32.46
-     - -11.95
+     - 17.37
+     - -15.98
+     - 2.793
+     - 17.96
      - extracted
      - 1
    * - ``main_tt``: Whole circuit on transistors, 25 MHz range, C1 = 5 fF, R1 = 60 ohm: enable to clock_ready from 1 uV at the gate.
      - at most 2 ms
-     - 0.7113
+     - 0.7147
      - 
      - 
      - 
@@ -102,23 +102,23 @@
      - 1
    * - ``duty_10m``: Clock duty cycle into 100 fF, 10 MHz range.
      - 45 to 55%
-     - 50.33
-     - 50.78
-     - 50.75
-     - 50.43
+     - 49.86
+     - 51.09
+     - 50.39
+     - 49.87
      - extracted
      - 1
    * - ``duty_25m``: Clock duty cycle into 100 fF, 25 MHz range.
      - 45 to 55%
-     - 50.48
-     - 51.79
-     - 50.47
-     - 51.28
+     - 50.76
+     - 51.77
+     - 51.01
+     - 49.73
      - extracted
      - 1
    * - ``power_25m``: Regulated run power, 25 MHz range, R1 = 60 ohm, whole circuit.
      - at most 650 uW
-     - 364.9
+     - 326.8
      - 
      - 
      - 
@@ -126,58 +126,58 @@
      - 1
    * - ``loop_10m``: Amplitude-loop stability, 10 MHz range: settled envelope ripple, peak to peak over mean.
      - at most 5%
-     - 0.2134
-     - 0.2239
-     - 0.4989
-     - 0.3813
+     - 0.2648
+     - 0.2156
+     - 1.329
+     - 1.207
      - extracted
      - 1
    * - ``loop_25m``: Amplitude-loop stability, 25 MHz range: settled envelope ripple, peak to peak over mean.
      - at most 5%
-     - 0.8129
-     - 0.357
-     - 2.751
-     - 2.232
+     - 0.2153
+     - 0.1449
+     - 2.995
+     - 1.483
      - extracted
      - 1
    * - ``bias_startup``: Self-biased blocks from power-up: enable to amplifier bias and squarer bias settled.
      - at most 100 us
-     - 10.82
-     - 13.58
-     - 11.87
-     - 10.72
+     - 11.03
+     - 13.65
+     - 11.97
+     - 10.64
      - extracted
      - 1
    * - ``startup_25m``: Enable to clock_ready, 25 MHz, C1 = 5 fF, R1 = 60 ohm, from 1 uV at the gate (model).
      - at most 2 ms
-     - 0.6402
-     - 0.5992
-     - 0.772
-     - 0.6701
+     - 0.6389
+     - 0.593
+     - 0.7591
+     - 0.6689
      - model
      - 1
    * - ``startup_10m``: Enable to clock_ready, 10 MHz, C1 = 5 fF, R1 = 150 ohm, from 1 uV at the gate (model).
      - at most 5 ms (stretch)
-     - 0.9977
-     - 0.9381
-     - 1.286
-     - 1.036
+     - 0.9649
+     - 0.8994
+     - 1.119
+     - 1.004
      - model
      - 1
    * - ``model_vpp_10m``: Model against transistors on regulated amplitude, 10 MHz range.
      - at most 10%
-     - 0.5425
-     - 2.99
-     - 1.877
-     - 2.59
+     - 3.376
+     - 3.321
+     - 3.988
+     - 4.253
      - model
      - 1
    * - ``model_vpp_25m``: Model against transistors on regulated amplitude, 25 MHz range.
      - at most 10%
-     - 2.24
-     - 2.94
-     - 2.206
-     - 0.05602
+     - 1.854
+     - 0.7735
+     - 2.415
+     - 3.36
      - model
      - 1
    * - ``logic_bench``: Start-up logic, self-checking bench around the model: failed checks.
@@ -238,7 +238,7 @@
      - 1
    * - ``startup_efold``: First five e-folds of the start-up envelope against 2 L1 / (\|Rneg\| - R1) from the boost-on AC figure.
      - at most 5%
-     - 0.8371
+     - 0.8396
      - 
      - 
      - 
@@ -246,23 +246,23 @@
      - 1
    * - ``cload_run_10m``: Load seen by the crystal at the regulated amplitude, 10 MHz range, from the driven bench.
      - 7.2 to 8.8 pF
-     - 8.196
-     - 8.571
-     - 8.58
-     - 7.907
+     - 8.221
+     - 8.691
+     - 8.463
+     - 7.761
      - extracted
      - 1
    * - ``cload_run_25m``: Load seen by the crystal at the regulated amplitude, 25 MHz range, from the driven bench.
      - 7.2 to 8.8 pF
-     - 8.144
-     - 8.608
-     - 8.435
-     - 7.785
+     - 8.305
+     - 8.704
+     - 8.53
+     - 7.766
      - extracted
      - 1
    * - ``flag_ratio_mismatch``: Amplitude flag's rising threshold over the regulated amplitude, regulator alone, fixed-seed mismatch run.
      - at most 0.8
-     - 0.4921 to 0.5402 (16 samples)
+     - 0.5131 to 0.5613 (16 samples)
      - 
      - 
      - 
@@ -276,19 +276,35 @@
      - 
      - schematic
      - 1
-   * - ``loop_margin_10m``: Phase margin of the amplitude loop, 10 MHz range: slope of \|Rneg\| at R1 and the circuit's own response to the fine steps, driven bench. Open in ``signoff/pending``.
-     - at least 60 deg
+   * - ``duty_fall``: Squarer duty into 100 fF at the lowest flag fall: 0.19 Vpp drive, 0.184 Vpp at the gate at 25 MHz, under the 0.193 Vpp fall at ss_n40C_1v98.
+     - 45 to 55%
      - no figure
      - no figure
      - no figure
      - no figure
-     - extracted
+     - schematic
      - 
-   * - ``loop_margin_25m``: Phase margin of the amplitude loop, 25 MHz range: slope of \|Rneg\| at R1 and the circuit's own response to the fine steps, driven bench. Open in ``signoff/pending``.
+   * - ``duty_fall_mismatch``: Squarer duty into 100 fF at the lowest flag fall (0.19 Vpp drive), fixed-seed mismatch run.
+     - 45 to 55%
+     - 49.47 to 53.44 (16 samples)
+     - 
+     - 
+     - 
+     - schematic
+     - 1
+   * - ``loop_margin_10m``: Phase margin of the amplitude loop, 10 MHz range: two-pole fit of the envelope after IBIAS steps from 10 to 13 uA, whole circuit.
      - at least 60 deg
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 84.37
+     - 85.2
+     - 88.27
+     - 86.99
      - extracted
-     -
+     - 1
+   * - ``loop_margin_25m``: Phase margin of the amplitude loop, 25 MHz range: two-pole fit of the envelope after IBIAS steps from 10 to 13 uA, whole circuit.
+     - at least 60 deg
+     - 74.26
+     - 80.5
+     - 77.5
+     - 76.68
+     - extracted
+     - 1

@@ -137,7 +137,11 @@ Crystal with a grown R1
 A crystal whose R1 has grown to three times its nominal value (180 ohm at 25 MHz, 450 ohm at
 10 MHz) must still reach CLOCK_READY, with boost off after the handover and a clean clock.
 
-On the present circuit we ran the hardest case again. ``make records`` runs ``handover`` (the
+The handover runs below were made before the regulator's bias resistor, the self-bias resistor
+and the cut gain changed (commit 32654e8), and were not repeated after it. The model's start-up at
+three times R1 under "Start-up against R1, model" was, at every corner.
+
+On the circuit of commit 21277d2 we ran the hardest case again. ``make records`` runs ``handover`` (the
 system deck from the start at T/25, 400 us) with R1 = 180 ohm at ss_085C_1v62: CLOCK_READY rose
 once, at 205.6 us, and never dropped, the flag rose once, boost never came back, and the gate
 swung 0.361 Vpp at the end with a duty of 50.98%. The driven bench with boost off and R1 as its
@@ -269,11 +273,11 @@ after it (``signoff sim benches/records.toml loop_step_25m --corner tt_027C_1v80
      - 73.1 degrees
    * - ``system_25m`` at tt in the CI run named in ``README.md``
      - T/15
-     - see ``README.md``
-     -
-     -
-     -
-     -
+     - 0.6032
+     - +3.33%
+     - 0.924
+     - 86.1
+     - 74.3 degrees
 
 A second check held the envelope from above at tt in the 10 MHz range at T/25 and at T/15
 (``loop_step_10m`` with ``--at kick=700 --at step=4n`` or ``6.67n``, on the circuit before the
@@ -373,8 +377,9 @@ A level from cold still takes 14 to 20 us to come within 2% of R1, not 10 us. Mo
 gate's DC level falling by 50 to 100 mV from the zero-amplitude bias through the self-bias
 resistor, while the regulator's filter (1.4 us) follows. The driven bench therefore holds each
 level until two successive read windows agree, and its fine levels, which start from a settled
-neighbour 0.008 to 0.013 Vpp away, move by at most 1.3 ohm over their read window in the CI run
-named in ``README.md``. The three changes tried on the way are in ``doc/design_notes.rst``; the
+neighbour 0.008 to 0.013 Vpp away, moved by at most 0.97 ohm (25 MHz, limit 1.2) and 2.73 ohm
+(10 MHz, limit 3) over their read window in the CI run named in ``README.md``, mismatch samples
+included. The three changes tried on the way are in ``doc/design_notes.rst``; the
 from-cold figure stays listed in ``signoff/pending`` (driven_level_settling).
 
 Third overtone
