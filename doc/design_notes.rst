@@ -360,3 +360,17 @@ driven bench and a step that lowered the envelope. The behavioural current sourc
 step, ``i={stepped-ibias}*u(...)`` on the IBIAS pin, fed the pin about 10 uA from time zero,
 so NBIAS sat at 0.843 V instead of 0.742 V at tt. A behavioural voltage step driving a linear
 controlled current source carries the step now, and NBIAS holds 0.742 V until it comes.
+
+Two whole CI runs failed on the driven and system benches
+---------------------------------------------------------
+
+The first whole CI run of this work (commit 6f746f8) failed on two counts. The 10 MHz system
+benches forced the fine stretch with sines at 16 times fs, which held the step near T/128 at
+25 MHz but let steps over T/100 through at 10 MHz, so three corners read no frequency; 10 MHz now
+uses 24 times. The driven bench's least jump of 0.03 Vpp also carried the walk to and fro across
+R1 without ever landing within a fine step of it; the least jump now gives way once R1 is nearer
+than that. The second (commit 8185a43) failed on one driven level at 10 MHz and ff_085C_1v98
+that the deck's own check passed after 5 us while it still moved by 4.4 ohm over its read window.
+ngspice's averages over uneven steps are a few ohm off the post's exact integration, so a fine
+level is now held 8 us before its first check, and a level that the deck finds on R1 gets a
+mirror level beyond it.
