@@ -369,8 +369,7 @@ benches forced the fine stretch with sines at 16 times fs, which held the step n
 25 MHz but let steps over T/100 through at 10 MHz, so three corners read no frequency; 10 MHz now
 uses 24 times. The driven bench's least jump of 0.03 Vpp also carried the walk to and fro across
 R1 without ever landing within a fine step of it; the least jump now gives way once R1 is nearer
-than that. The second (commit 8185a43) failed on one driven level at 10 MHz and ff_085C_1v98
+than that, and a level that the deck finds on R1 gets a mirror level beyond it. The second (commit 8185a43) failed on one driven level at 10 MHz and ff_085C_1v98
 that the deck's own check passed after 5 us while it still moved by 4.4 ohm over its read window.
 ngspice's averages over uneven steps are a few ohm off the post's exact integration, so a fine
-level is now held 8 us before its first check, and a level that the deck finds on R1 gets a
-mirror level beyond it.
+level is now held 8 us before its first check.
