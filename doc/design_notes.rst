@@ -291,8 +291,11 @@ because the flag lags the gate by more than the cut does, so the model took a fa
 zero and its flag could never drop. The logic's bench then could not lose the flag through a lossy
 crystal. ``benches/model.py`` now reads the fall in a block run of its own: the gate held at 1.25
 times the rising threshold until the flag is up, then brought down at 0.02 Vpp a microsecond. At
-tt_027C_1v80 (25 MHz) the flag rises at 0.324 Vpp and falls at 0.212 Vpp, 0.32 of the regulated
-amplitude.
+tt_027C_1v80 (25 MHz) the flag then rose at 0.324 Vpp and fell at 0.212 Vpp. That fall still
+carried the flag's own lag of about 3.5 us on the ramp, so both this run and ``regulator_drive``
+now bring the gate down at two rates and take the lag out, which reads 0.243 Vpp at tt in the
+model. The two agreed within 2.3% at the four corners in ``signoff sim`` runs made before the
+detector's bias resistor went from 220 to 95 kohm, which were not repeated after it.
 
 The first whole CI with the model ran over its CPU budget
 ---------------------------------------------------------

@@ -293,7 +293,8 @@ unless a record is named.
      - Minor
      - Both read the fall on two ramp rates and take out the flag's own lag.
      - ``model_25m`` (``flag_fall_vpp``) and ``regulator_drive`` (``fall_vpp``), within 2.3% of
-       each other at the four corners in the records of ``doc/records.rst``.
+       each other at the four corners in ``signoff sim`` runs made before the detector's bias
+       resistor went from 220 to 95 kohm, not repeated after it.
    * - R26
      - The IBIAS pin voltage and the overtones were not stated.
      - Minor
