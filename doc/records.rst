@@ -137,9 +137,11 @@ Crystal with a grown R1
 A crystal whose R1 has grown to three times its nominal value (180 ohm at 25 MHz, 450 ohm at
 10 MHz) must still reach CLOCK_READY, with boost off after the handover and a clean clock.
 
-The handover runs below were made before the regulator's bias resistor, the self-bias resistor
-and the cut gain changed (commit 32654e8), and were not repeated after it. The model's start-up at
-three times R1 under "Start-up against R1, model" was, at every corner.
+On the circuit of commit 5cb6e0a, ``make records`` ran the hardest case once more: ``handover``
+with R1 = 180 ohm at ss_085C_1v62 (``signoff sim benches/records.toml handover --corner
+ss_085C_1v62 --at r1=180``). CLOCK_READY rose once, at 204.8 us, and never dropped, the flag rose
+once, boost never came back, and the gate swung 0.357 Vpp at the end with a duty of 50.89%. The
+other handover runs below were made on earlier circuits and were not repeated.
 
 On the circuit of commit 21277d2 we ran the hardest case again. ``make records`` runs ``handover`` (the
 system deck from the start at T/25, 400 us) with R1 = 180 ohm at ss_085C_1v62: CLOCK_READY rose
