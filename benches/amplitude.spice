@@ -61,8 +61,9 @@ let cycles_check = floor($&check / period + 0.5)
 let longest = 0.25 * period + $&settle_most + ($&levels_most - 1) * $&hold_most + 2 * step
 
 * A level is held until the means of its last two read windows differ by under the band, two
-* fifths of the post's limit of 2% of R1 over one window. ngspice's averages over the uneven steps
-* read a few ohm off the post's exact integration, and the margin covers that.
+* fifths of the post's limit of 2% of R1 over one window. The deck's trapezoidal means read about
+* an ohm off the post's exact integration, nearly alike in successive windows, and the margin
+* covers that.
 let band = 0.4 * 0.02 * $&r1_target
 
 * Drive off until the first peak of the carrier
@@ -99,8 +100,22 @@ while levels lt $&levels_most
     let window_end = time[length(time) - 1]
     let window_start = window_end - $&read
     let window_before = window_start - $&read
-    meas tran product_before avg v(product) from=$&window_before to=$&window_start
-    meas tran product_mean avg v(product) from=$&window_start to=$&window_end
+    * Window means by the trapezoidal rule, each window's ends interpolated. meas avg snaps a
+    * window to the nearest time points, and the one step that it gains or loses leaks the large
+    * quadrature part into the mean, by up to 5 ohm of |Rneg| at 10 MHz.
+    let points = length(time)
+    let edge_left = time[0,points-2]
+    let edge_right = time[1,points-1]
+    let value_left = v(product)[0,points-2]
+    let product_slope = (v(product)[1,points-1] - value_left) / (edge_right - edge_left)
+    let piece_low = edge_left + (window_before - edge_left) * (edge_left lt window_before)
+    let piece_high = edge_right + (window_start - edge_right) * (edge_right gt window_start)
+    let piece = (value_left + product_slope * (0.5 * (piece_low + piece_high) - edge_left)) * (piece_high - piece_low) * (piece_high gt piece_low)
+    let product_before = mean(piece) * length(piece) / (window_start - window_before)
+    let piece_low = edge_left + (window_start - edge_left) * (edge_left lt window_start)
+    let piece_high = edge_right + (window_end - edge_right) * (edge_right gt window_end)
+    let piece = (value_left + product_slope * (0.5 * (piece_low + piece_high) - edge_left)) * (piece_high - piece_low) * (piece_high gt piece_low)
+    let product_mean = mean(piece) * length(piece) / (window_end - window_start)
     let moved = 2 * (product_before - product_mean) / drive
     let holding = 0
     if abs(moved) gt band

@@ -376,3 +376,17 @@ than that, and a level that the deck finds on R1 gets a mirror level beyond it. 
 that the deck's own check passed after 5 us while it still moved by 4.4 ohm over its read window.
 ngspice's averages over uneven steps are a few ohm off the post's exact integration, so a fine
 level is now held 8 us before its first check.
+
+The driven bench passed a level that still moved
+------------------------------------------------
+
+The driven bench holds a level until the means of its last two read windows agree within two
+fifths of the post's limit. ngspice's ``meas avg`` starts and ends each window on the nearest time
+point, so a window gains or loses up to one step at either end, and the quadrature part of the
+pin voltage, some ten times the in-phase part at 10 MHz, leaks into the mean. At 10 MHz and
+ff_085C_1v98, on the banks of a quarter MIM, a jump level read 0.7 ohm of movement in the deck
+where the post's exact integration read 4.6 ohm, so the deck went on from a level that was still
+settling and the post refused it. The deck now takes each window's mean by the trapezoidal rule
+with the window's ends interpolated, which reads within about an ohm of the post, nearly alike in
+successive windows. The earlier fixes for the same error (fine levels held 8 us before their
+first check, and a mirror level beyond a level found on R1) stay.
