@@ -78,7 +78,7 @@ test: all extracted
 	test $$failed -eq 0
 
 # Recorded runs outside CI
-CROSSINGS := ss_n40C_1v98 ff_085C_1v62 ff_n40C_1v98 ss_n40C_1v62_cap_low ff_085C_1v98_cap_high
+CROSSINGS := ss_n40C_1v98 ff_085C_1v62 ff_n40C_1v98 ff_n40C_1v62 ss_n40C_1v62_cap_low ff_085C_1v98_cap_high
 crossings: all extracted
 	@failed=0; \
 	for corner in $(CROSSINGS); do \

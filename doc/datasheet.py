@@ -245,7 +245,16 @@ def row_figures(row, runs, area):
             cells[TYPICAL] = "no figure"
         return cells, folders
     for corner in row.get("corners", CORNERS):
-        if corner in found:
+        if row.get("at"):
+            # A row with settings of its own gives the span over them at each corner
+            ends = [one for where, one in found.items() if where.startswith(corner + " ")]
+            if ends:
+                low, high = min(one[0] for one in ends), max(one[0] for one in ends)
+                cells[corner] = number(low) if low == high else f"{number(low)} to {number(high)}"
+                folders += [one[3] for one in ends]
+            else:
+                cells[corner] = "no figure"
+        elif corner in found:
             cells[corner] = number(found[corner][0])
             folders.append(found[corner][3])
         else:

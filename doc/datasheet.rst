@@ -61,10 +61,10 @@ Pins
    * - XI
      - analog
      - Self-biased at the amplifier's gate, swinging at the regulated amplitude
-     - Crystal pin 1, amplifier gate and C3 (about 16 pF on chip).
+     - Crystal pin 1, amplifier gate and C3 (about 17 pF on chip).
    * - XO
      - analog
-     - Self-biased through a poly resistor of about 120 kohm from XI, swinging in antiphase
+     - Self-biased through a poly resistor of about 110 kohm from XI, swinging in antiphase
      - Crystal pin 2, amplifier drain and C2.
    * - IBIAS
      - analog in

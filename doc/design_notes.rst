@@ -377,6 +377,35 @@ that the deck's own check passed after 5 us while it still moved by 4.4 ohm over
 ngspice's averages over uneven steps are a few ohm off the post's exact integration, so a fine
 level is now held 8 us before its first check.
 
+The load fell under its window at fast and cold
+-----------------------------------------------
+
+Run at each end of supply and temperature, the 10 MHz load at zero amplitude read 7.00 pF at fast,
+-40 C and 1.62 V (low capacitors and resistors) and 7.08 pF at 1.98 V, under 7.2 pF. The
+self-bias resistor across the pins, in parallel with the circuit's own impedance, lowers that
+reading in proportion to abs(Rneg), which is highest at fast and cold (about 1.5 kohm): on the
+extracted core it took 0.46 pF off there. Cold and the low capacitor corner took the rest. The
+running load at ss_n40C_1v62 with high capacitors read 8.69 pF, so the spread was wider than the
+window and no centring of the banks could hold both ends. We tried three ways, each with
+``signoff sim`` on the extracted core, edited alike in the schematic and the extraction:
+
+- A longer self-bias resistor. Twice the length lifted the reading to 7.19 pF and four times to
+  7.29 pF, but the gate's DC level then settles more slowly: at 2.5 times (about 280 kohm) a
+  25 MHz driven level at tt stayed outside 2% of R1 for 250 us, against 17 us.
+- The resistor split with a capacitor to ground at its middle, which moves its conductance from
+  across the pins onto each pin. With ideal parts it read 7.26 pF against 7.15 pF for the same
+  resistance across the pins, too little.
+- A smaller MIM share. The gate share keeps its capacitance across process, so only the MIM
+  share moves with the cap corners. With five of the nine MIM units and two gate devices more
+  in each bank, the load at zero amplitude spanned 7.42 to 8.29 pF at 10 MHz over every end of
+  supply and temperature, and the running load 8.16 to 8.74 pF.
+
+The banks now hold five gate devices of 7 um fingers (700 um of gate in C3 and 735 um in C2)
+under nine MIM units of 13.9 um, about a quarter MIM, and the outline did not move. The 10 MHz
+load at zero amplitude reads 7.32 pF at fast, -40 C and 1.62 V, and the running load 8.67 pF at
+ss_n40C_1v62. A driven level from cold first comes within 2% of R1 after 16.8 to 18.0 us, against
+15.0 to 19.0 us before (the 300 us levels in ``doc/records.rst``).
+
 The driven bench passed a level that still moved
 ------------------------------------------------
 
@@ -384,7 +413,7 @@ The driven bench holds a level until the means of its last two read windows agre
 fifths of the post's limit. ngspice's ``meas avg`` starts and ends each window on the nearest time
 point, so a window gains or loses up to one step at either end, and the quadrature part of the
 pin voltage, some ten times the in-phase part at 10 MHz, leaks into the mean. At 10 MHz and
-ff_085C_1v98, on the banks of a quarter MIM, a jump level read 0.7 ohm of movement in the deck
+ff_085C_1v98, on the banks above, a jump level read 0.7 ohm of movement in the deck
 where the post's exact integration read 4.6 ohm, so the deck went on from a level that was still
 settling and the post refused it. The deck now takes each window's mean by the trapezoidal rule
 with the window's ends interpolated, which reads within about an ohm of the post, nearly alike in

@@ -244,6 +244,26 @@ def test_rows_table_gives_each_corner_and_the_samples(tmp_path):
     assert cells["tt_027C_1v80"] == "365" and cells["ff_085C_1v98"] == ""
 
 
+def test_rows_with_settings_give_their_span_at_each_corner(tmp_path):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "cload_10m_crossings,tt_027C_1v80 temp=-40 vdd=1.62,7.62,pF,layout\n"
+        "cload_10m_crossings,tt_027C_1v80 temp=85 vdd=1.98,7.94,pF,layout\n"
+        "cload_10m_crossings,ff_085C_1v98 temp=-40 vdd=1.62,7.75,pF,layout\n"
+        "cload_10m_crossings,ff_085C_1v98 temp=85 vdd=1.98,7.32,pF,layout\n"
+        "duty_fall,ss_n40C_1v62 vpp_in=0.19,51.5,%,schematic\n")
+    runs = datasheet.Runs([str(folder)])
+    row = {"name": "cload_10m_crossings", "figure": "ac_10m.cload_pf", "at": {"temp": [-40, 85], "vdd": [1.62, 1.98]}}
+    cells, folders = datasheet.row_figures(row, runs, (None, None))
+    assert cells["tt_027C_1v80"] == "7.62 to 7.94" and cells["ff_085C_1v98"] == "7.32 to 7.75"
+    assert cells["ss_n40C_1v62"] == "no figure" and folders
+    row = {"name": "duty_fall", "figure": "squarer_drive.duty_pct", "at": {"vpp_in": 0.19}}
+    cells, _ = datasheet.row_figures(row, runs, (None, None))
+    assert cells["ss_n40C_1v62"] == "51.5" and cells["tt_027C_1v80"] == "no figure"
+
+
 def test_limits_read_as_words():
     assert datasheet.limit({"min": 7.2, "max": 8.8, "unit": "pF"}) == "7.2 to 8.8 pF"
     assert datasheet.limit({"min": 600, "unit": "ohm"}) == "at least 600 ohm"
