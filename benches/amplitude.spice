@@ -32,9 +32,6 @@ vcarrier carrier 0 sin(0 1 {freq})
 venvelope envelope 0 dc 0
 bdrive XO XI i=v(envelope)*v(carrier)
 
-* Pin voltage times the carrier: twice its mean over whole cycles is the in-phase amplitude
-bproduct product 0 v=(v(xi)-v(xo))*v(carrier)
-
 .options method=trap
 .csparam freq={freq} r1_target={target} read={read} slope={slope} jump={jump} step_most={step_most}
 .csparam step_least={step_least} near={near}
@@ -42,10 +39,11 @@ bproduct product 0 v=(v(xi)-v(xo))*v(carrier)
 .csparam settle_most={settle_most} hold={hold} hold_fine={hold_fine} hold_most={hold_most} check={check}
 .csparam levels_most={levels_most}
 .control
-save v(xi) v(xo) v(carrier) v(envelope) v(product)
+save v(xi) v(xo) v(carrier) v(envelope)
 * Steps of T/25. Trapezoidal integration keeps a reactance within (w h)^2/12 of its value, 0.5%,
 * which goes into the load reading. The in-phase part that gives |Rneg| is not damped by it.
 let period = 1 / $&freq
+let omega = 2 * pi * $&freq
 let step = period / 25
 let target_ohm = @rtarget[resistance]
 let c0_pf = @c0[capacitance] * 1e12
@@ -61,9 +59,7 @@ let cycles_check = floor($&check / period + 0.5)
 let longest = 0.25 * period + $&settle_most + ($&levels_most - 1) * $&hold_most + 2 * step
 
 * A level is held until the means of its last two read windows differ by under the band, two
-* fifths of the post's limit of 2% of R1 over one window. The deck's trapezoidal means read about
-* an ohm off the post's exact integration, nearly alike in successive windows, and the margin
-* covers that.
+* fifths of the post's limit of 2% of R1 over one window.
 let band = 0.4 * 0.02 * $&r1_target
 
 * Drive off until the first peak of the carrier
@@ -100,22 +96,28 @@ while levels lt $&levels_most
     let window_end = time[length(time) - 1]
     let window_start = window_end - $&read
     let window_before = window_start - $&read
-    * Window means by the trapezoidal rule, each window's ends interpolated. meas avg snaps a
-    * window to the nearest time points, and the one step that it gains or loses leaks the large
-    * quadrature part into the mean, by up to 5 ohm of |Rneg| at 10 MHz.
+    * Window means of the pin voltage times the carrier, with the voltage straight between time
+    * points and the carrier's sine integrated exactly, as the post does. meas avg snaps a window
+    * to the nearest time points and takes the product's trapezoid, and at T/25 that leaks the
+    * much larger quadrature part into the mean by several ohm of |Rneg|.
     let points = length(time)
     let edge_left = time[0,points-2]
     let edge_right = time[1,points-1]
-    let value_left = v(product)[0,points-2]
-    let product_slope = (v(product)[1,points-1] - value_left) / (edge_right - edge_left)
+    let across = v(xi) - v(xo)
+    let across_left = across[0,points-2]
+    let across_slope = (across[1,points-1] - across_left) / (edge_right - edge_left)
     let piece_low = edge_left + (window_before - edge_left) * (edge_left lt window_before)
     let piece_high = edge_right + (window_start - edge_right) * (edge_right gt window_start)
-    let piece = (value_left + product_slope * (0.5 * (piece_low + piece_high) - edge_left)) * (piece_high - piece_low) * (piece_high gt piece_low)
-    let product_before = mean(piece) * length(piece) / (window_start - window_before)
+    let primitive_low = (across_slope * sin(omega * piece_low) / omega - (across_left + across_slope * (piece_low - edge_left)) * cos(omega * piece_low)) / omega
+    let primitive_high = (across_slope * sin(omega * piece_high) / omega - (across_left + across_slope * (piece_high - edge_left)) * cos(omega * piece_high)) / omega
+    let inside = piece_high gt piece_low
+    let product_before = mean((primitive_high - primitive_low) * inside) * length(inside) / (window_start - window_before)
     let piece_low = edge_left + (window_start - edge_left) * (edge_left lt window_start)
     let piece_high = edge_right + (window_end - edge_right) * (edge_right gt window_end)
-    let piece = (value_left + product_slope * (0.5 * (piece_low + piece_high) - edge_left)) * (piece_high - piece_low) * (piece_high gt piece_low)
-    let product_mean = mean(piece) * length(piece) / (window_end - window_start)
+    let primitive_low = (across_slope * sin(omega * piece_low) / omega - (across_left + across_slope * (piece_low - edge_left)) * cos(omega * piece_low)) / omega
+    let primitive_high = (across_slope * sin(omega * piece_high) / omega - (across_left + across_slope * (piece_high - edge_left)) * cos(omega * piece_high)) / omega
+    let inside = piece_high gt piece_low
+    let product_mean = mean((primitive_high - primitive_low) * inside) * length(inside) / (window_end - window_start)
     let moved = 2 * (product_before - product_mean) / drive
     let holding = 0
     if abs(moved) gt band
@@ -170,8 +172,9 @@ while levels lt $&levels_most
     end
     if crossed gt 0
       let found = 1
-      * ngspice's averages read a few ohm off the post's exact integration, so a level this close
-      * to R1 may lie on either side of it. One more level as far beyond it makes the bracket hold.
+      * A level this close to R1 may still lie on the other side of it in the post, which reads
+      * whole cycles back from the level's end. One more level as far beyond it makes the bracket
+      * hold.
       if abs(previous - $&r1_target) gt $&near * $&r1_target
         break
       end
@@ -186,8 +189,8 @@ while levels lt $&levels_most
   end
 
   if fine gt 0
-    * A fine level is held longer before its first check. ngspice's averages over uneven steps
-    * are a few ohm off, so a level that the check passes after 5 us can still be moving.
+    * A fine level is held longer before its first check, because at 5 us most fine levels are
+    * still moving by more than the band.
     let cycles = cycles_fine
 
     * Fine step: just past R1, within [spacing, fine_most], so that an overshoot still brackets it

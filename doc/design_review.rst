@@ -178,7 +178,7 @@ from the CI run named in ``README.md`` unless a record is named.
      - The MIM units went from 19.9 to 18 um, centred on the extracted figures, and then to
        18.6 um when the crossings read 7.06 pF at zero amplitude.
      - Rows cload_10m, cload_25m, cload_run_10m and cload_run_25m on the extracted core, and the
-       crossings in ``doc/records.rst`` (7.25 to 8.69 pF).
+       crossings in ``doc/records.rst`` (7.29 to 8.78 pF).
    * - R12
      - A crystal of three times the nominal R1 settled under the flag (0.48 against 0.51 Vpp at
        ss_085C_1v62), so CLOCK_READY never rose.
@@ -307,3 +307,8 @@ unless a record is named.
      - None in the circuit. The datasheet names the corner where a crystal of 240 ohm at 25 MHz
        never flags.
      - ``model_records`` at the four corners in both ranges, ``doc/records.rst``.
+   * - R28
+     - At fast and cold with low capacitors the 10 MHz load read 7.00 pF at zero amplitude.
+     - Minor
+     - MIM cut to a quarter of each bank.
+     - Rows cload_10m_crossings and cload_25m_crossings; ``make crossings``.

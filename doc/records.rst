@@ -11,11 +11,13 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's short benches at the crossings that the specification's
-ranges allow: slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V, and the
-passives against the transistors (slow and cold with low resistors and capacitors, fast and hot
-with high ones). ``regulator_drive``, ``squarer_drive`` and ``capacitor_cv`` simulate their
-block's schematic alone. ``ac_25m``, ``ac_10m``, the driven benches ``amplitude_25m`` and
-``amplitude_10m``, and ``powerup`` simulate the extracted core.
+ranges allow: slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V and at
+1.62 V, and the passives against the transistors (slow and cold with low resistors and
+capacitors, fast and hot with high ones). The table below comes from the circuit of commit
+b527291, with the commands of ``make crossings`` run five at a time on 2026-12-25.
+``regulator_drive``, ``squarer_drive`` and ``capacitor_cv`` simulate their block's schematic
+alone. ``ac_25m``, ``ac_10m``, the driven benches ``amplitude_25m`` and ``amplitude_10m``, and
+``powerup`` simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -30,71 +32,74 @@ block's schematic alone. ``ac_25m``, ``ac_10m``, the driven benches ``amplitude_
      - Duty at 0.4 Vpp
      - Bias settled (us)
    * - ss_n40C_1v98
-     - 8.36 / 8.26
-     - 8.65 / 8.60
-     - 388 / 1327
-     - 0.639 / 0.643
-     - 0.495
-     - 0.237 / 0.193
+     - 8.27 / 8.05
+     - 8.78 / 8.76
+     - 387 / 1318
+     - 0.481 / 0.490
+     - 0.445
+     - 0.236 / 0.191
      - 50.11%
-     - 12.8
+     - 12.9
    * - ff_085C_1v62
-     - 7.49 / 7.42
-     - 7.67 / 7.80
-     - 356 / 1202
-     - 0.784 / 0.794
-     - 0.725
-     - 0.382 / 0.282
+     - 7.71 / 7.54
+     - 7.97 / 8.00
+     - 339 / 1128
+     - 0.703 / 0.725
+     - 0.693
+     - 0.376 / 0.300
      - 50.93%
-     - 10.6
-   * - ff_n40C_1v98
-     - 7.46 / 7.34
-     - no figure / 7.79
-     - 433 / 1508
-     - no figure / 0.642
-     - 0.493
-     - 0.241 / 0.194
-     - 50.39%
      - 10.5
+   * - ff_n40C_1v98
+     - 7.71 / 7.44
+     - 8.31 / 8.28
+     - 413 / 1414
+     - 0.495 / 0.510
+     - 0.452
+     - 0.240 / 0.194
+     - 50.39%
+     - 10.4
+   * - ff_n40C_1v62
+     - 7.58 / 7.32
+     - 8.22 / 8.20
+     - 413 / 1414
+     - 0.511 / 0.526
+     - 0.471
+     - 0.252 / 0.213
+     - 50.88%
+     - 10.8
    * - ss_n40C_1v62, passives low
-     - 7.37 / 7.25
-     - 7.81 / 7.74
-     - 432 / 1505
-     - 0.645 / 0.656
-     - 0.523
-     - 0.270 / 0.210
+     - 7.55 / 7.29
+     - 8.19 / 8.18
+     - 414 / 1419
+     - 0.516 / 0.533
+     - 0.483
+     - 0.253 / 0.216
      - 51.58%
-     - 12.7
+     - 12.8
    * - ff_085C_1v98, passives high
-     - 8.44 / 8.38
-     - 8.52 / 8.69
-     - 316 / 1051
-     - 0.776 / 0.789
-     - 0.697
-     - 0.357 / 0.247
+     - 8.37 / 8.23
+     - 8.57 / 8.55
+     - 315 / 1043
+     - 0.664 / 0.677
+     - 0.658
+     - 0.348 / 0.273
      - 50.75%
-     - 11.5
+     - 11.4
 
 Every figure that a row of the specification holds is inside its limit. The nearest are the
-10 MHz load at zero amplitude at slow and cold with low passives (7.25 pF against 7.2 pF) and the
-10 MHz running load at fast and hot with high passives (8.69 pF against 8.8 pF). Both lie outside
-the specification's pairing of the passives with the transistors, so they stay records. CLOCK_READY
-stayed under 12 mV through every power-up, and the flag rose at every crossing.
+10 MHz loads at zero amplitude at slow and cold with low passives (7.29 pF), which lies outside
+the specification's pairing of the passives with the transistors, and at fast and cold at 1.62 V
+(7.32 pF), both against 7.2 pF. The running load, which project rows hold at the four corners,
+comes nearest its limit at ss_n40C_1v98: 8.78 pF at 25 MHz against 8.8 pF, because the gate
+share, with its gates on VDD, gains capacitance with the supply. CLOCK_READY stayed under 12 mV
+through every power-up, the flag rose at every crossing, and every run gave its figures. The AC
+load at every end of supply and temperature is also held in CI by the rows
+``cload_10m_crossings`` and ``cload_25m_crossings``.
 
-One run gave no figure. At ff_n40C_1v98 the 25 MHz driven bench's fine steps lay 0.0216 Vpp
-apart around R1 (abs(Rneg) falls from 117 to 57 ohm between them), over the bench's own bound of
-0.02 Vpp, so it refused to interpolate. After the driven benches went from T/30 to T/25 (commit
-99eeaa2), we ran that one bench again at that crossing
-(``signoff sim benches/records.toml amplitude_25m --corner ff_n40C_1v98 --samples 0 -j 1``). Its
-fine steps lay 0.0195 Vpp apart around R1, just inside the bound, and it gave 0.628 Vpp and a
-running load of 7.88 pF, inside both windows. The other crossing runs were not repeated at T/25.
-
-An earlier pass, with 18 um MIM units, read the 10 MHz load at zero amplitude as 7.15 pF at
-ff_n40C_1v98 and 7.06 pF at slow and cold with low passives, under the limit. The units went to
-18.6 um (``doc/design_notes.rst``), and the table above is the second pass. A pass before that, on
-the schematic, stopped at ``powerup`` at ss_n40C_1v98, where the crystal grew past the 5 mV
-settling band within the window. ``benches/powerup.py`` now averages each node over the
-crystal's period before it reads the settling.
+Earlier passes, on the circuit of commit 21277d2 with MIM units of 18 and then 18.6 um in banks
+of about 45% MIM, never ran fast and cold at 1.62 V. Those banks, with the regulator and
+self-bias of commit 32654e8, read the 10 MHz load at zero amplitude as 7.00 pF there
+(``doc/design_notes.rst``).
 
 The C-V sweep of the banks alone (``capacitor_cv``) gives the bank's capacitance 0.45 V either side
 of the pin bias:
@@ -107,29 +112,34 @@ of the pin bias:
      - C2 at -0.45 / 0 / +0.45 V (pF)
      - MIM share C3 / C2
    * - ss_n40C_1v98
-     - 15.15 / 15.03 / 14.59
-     - 15.95 / 15.82 / 15.34
-     - 47.4% / 45.1%
+     - 15.24 / 15.08 / 14.46
+     - 15.80 / 15.63 / 14.99
+     - 26.6% / 25.7%
    * - ff_085C_1v62
-     - 13.49 / 13.26 / 12.08
-     - 14.28 / 14.03 / 12.73
-     - 42.0% / 39.7%
+     - 14.19 / 13.88 / 12.22
+     - 14.75 / 14.42 / 12.67
+     - 22.5% / 21.6%
    * - ff_n40C_1v98
-     - 13.63 / 13.52 / 13.20
-     - 14.43 / 14.31 / 13.96
-     - 41.2% / 39.0%
+     - 14.39 / 14.24 / 13.79
+     - 14.95 / 14.79 / 14.33
+     - 21.9% / 21.1%
+   * - ff_n40C_1v62
+     - 14.28 / 13.96 / 10.28
+     - 14.83 / 14.50 / 10.63
+     - 22.3% / 21.5%
    * - ss_n40C_1v62, passives low
-     - 13.51 / 13.22 / 9.70
-     - 14.30 / 13.99 / 10.11
-     - 42.2% / 39.9%
+     - 14.22 / 13.82 / 8.89
+     - 14.78 / 14.36 / 9.18
+     - 22.6% / 21.7%
    * - ff_085C_1v98, passives high
-     - 15.13 / 15.01 / 14.72
-     - 15.93 / 15.80 / 15.48
-     - 47.5% / 45.1%
+     - 15.21 / 15.05 / 14.64
+     - 15.77 / 15.60 / 15.17
+     - 26.7% / 25.7%
 
 These are the schematic banks, without the p-well junction and plate wiring that the extraction
-adds (about 1 pF a pin). At slow and cold with low passives the gate share leaves strong inversion
-0.45 V above the bias, as before. The regulated swing stays well inside that range.
+adds (about 1 pF a pin). At 1.62 V and -40 C the gate share leaves strong inversion 0.45 V above
+the bias. The regulated swing there is about 0.25 V either side of a bias that falls with the
+swing, and the running loads in the table above include that.
 
 Crystal with a grown R1
 -----------------------
@@ -375,14 +385,99 @@ approach of about 20 us, and the 2 Mohm node then wandered, which the spread of 
 shows. After the change the detector gate stays within 0.6 mV of the reference from 3 us on, and
 XI's DC level settles in about 20 us (0.445, 0.408, 0.397 and 0.396 V at 3, 10, 20 and 40 us).
 
-A level from cold still takes 14 to 20 us to come within 2% of R1, not 10 us. Most of that is the
-gate's DC level falling by 50 to 100 mV from the zero-amplitude bias through the self-bias
-resistor, while the regulator's filter (1.4 us) follows. The driven bench therefore holds each
-level until two successive read windows agree, and its fine levels, which start from a settled
-neighbour 0.008 to 0.013 Vpp away, moved by at most 0.97 ohm (25 MHz, limit 1.2) and 2.73 ohm
-(10 MHz, limit 3) over their read window in the CI run named in ``README.md``, mismatch samples
-included. The three changes tried on the way are in ``doc/design_notes.rst``; the
-from-cold figure stays listed in ``signoff/pending`` (driven_level_settling).
+A third set ran on 2026-12-25 on the banks of a quarter MIM (commit b527291), with the circuit of
+commit 32654e8 (banks of about 45% MIM) run again beside it, both read by one rule. abs(Rneg) at
+10, 20 and 50 us is the ten-cycle mean centred there. "First within" is the end of the first
+ten-cycle mean within 2% of R1 of the mean over the last 100 us, "stays within" the time after
+which every one is, and the range is that of the ten-cycle means from 20 us on. The same drive
+gives a higher abs(Rneg) on the new banks, because the load and so the gate's swing moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, corner, banks
+     - Drive (mA)
+     - Gate (Vpp)
+     - abs(Rneg) at 10 / 20 / 50 us (ohm)
+     - Final (ohm)
+     - First within 2% of R1
+     - Stays within 2% of R1
+     - Range from 20 us (ohm)
+   * - 25 MHz, tt, 45% MIM
+     - 1.07
+     - 0.608
+     - 65.0 / 53.0 / 53.2
+     - 53.0
+     - 17.2 us
+     - 17.2 us
+     - 1.08
+   * - 25 MHz, tt, 25% MIM
+     - 1.07
+     - 0.596
+     - 80.4 / 69.9 / 69.5
+     - 69.6
+     - 16.8 us
+     - 16.8 us
+     - 1.45
+   * - 25 MHz, ss_085C_1v62, 45% MIM
+     - 1.28
+     - 0.705
+     - 62.2 / 51.5 / 51.4
+     - 50.5
+     - 17.6 us
+     - 188.0 us
+     - 2.47
+   * - 25 MHz, ss_085C_1v62, 25% MIM
+     - 1.28
+     - 0.700
+     - 64.4 / 53.7 / 53.2
+     - 53.1
+     - 17.2 us
+     - 212.4 us
+     - 2.76
+   * - 10 MHz, tt, 45% MIM
+     - 0.39
+     - 0.604
+     - 228.6 / 197.1 / 195.2
+     - 195.5
+     - 19.0 us
+     - 19.0 us
+     - 2.60
+   * - 10 MHz, tt, 25% MIM
+     - 0.39
+     - 0.589
+     - 269.9 / 245.1 / 244.2
+     - 245.0
+     - 18.0 us
+     - 18.0 us
+     - 2.28
+   * - 10 MHz, ss_085C_1v62, 45% MIM
+     - 0.46
+     - 0.687
+     - 207.0 / 190.3 / 187.4
+     - 188.7
+     - 15.0 us
+     - 15.0 us
+     - 4.27
+   * - 10 MHz, ss_085C_1v62, 25% MIM
+     - 0.46
+     - 0.680
+     - 210.2 / 193.1 / 193.9
+     - 195.3
+     - 17.0 us
+     - 118.0 us
+     - 4.18
+
+A level from cold first comes within 2% of R1 after 16.8 to 18.0 us on the present banks, against
+15.0 to 19.0 us on the banks before, so still not within 10 us. Most of that is the gate's DC
+level falling by 50 to 100 mV from the zero-amplitude bias through the self-bias resistor, while
+the regulator's filter (1.4 us) follows. At ss_085C_1v62 the ten-cycle means of both sets then
+wander over a range of 2.5 to 4.3 ohm for hundreds of microseconds, which takes them out of the
+band again at times, so "stays within" there reads 118 to 212 us or, by chance of the wander,
+15 us. The driven bench therefore holds each level until two successive read windows agree, and
+its fine levels start from a settled neighbour 0.008 to 0.013 Vpp away. The three changes tried
+on the way are in ``doc/design_notes.rst``; the from-cold figure stays listed in
+``signoff/pending`` (driven_level_settling).
 
 Third overtone
 --------------
