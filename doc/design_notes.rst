@@ -410,12 +410,27 @@ The driven bench passed a level that still moved
 ------------------------------------------------
 
 The driven bench holds a level until the means of its last two read windows agree within two
-fifths of the post's limit. ngspice's ``meas avg`` starts and ends each window on the nearest time
-point, so a window gains or loses up to one step at either end, and the quadrature part of the
-pin voltage, some ten times the in-phase part at 10 MHz, leaks into the mean. At 10 MHz and
-ff_085C_1v98, on the banks above, a jump level read 0.7 ohm of movement in the deck
-where the post's exact integration read 4.6 ohm, so the deck went on from a level that was still
-settling and the post refused it. The deck now takes each window's mean by the trapezoidal rule
-with the window's ends interpolated, which reads within about an ohm of the post, nearly alike in
-successive windows. The earlier fixes for the same error (fine levels held 8 us before their
-first check, and a mirror level beyond a level found on R1) stay.
+fifths of the post's limit. It took those means with ngspice's ``meas avg`` of the pin voltage
+times the carrier, which starts and ends each window on the nearest time point and takes the
+product's trapezoid over uneven steps. Both leak the quadrature part of the pin voltage, some ten
+times the in-phase part at 10 MHz, into the mean. At 10 MHz and ff_085C_1v98, on the banks above,
+a jump level read 0.7 ohm of movement in the deck where the post's exact integration read
+4.6 ohm, so the deck went on from a level that was still settling and the post refused it. With
+the windows' ends interpolated, the trapezoid still read a level's drift up to an ohm off at
+25 MHz, and one mismatch sample in a whole CI run failed the post's 1.2 ohm limit. The deck now
+integrates the pin voltage, taken as straight between time points, against the carrier's sine
+exactly, as the post does. That took eight driven runs from 783 to 800 CPU-seconds. The earlier
+fixes for the same error (fine levels held 8 us before their first check, and a mirror level
+beyond a level found on R1) stay.
+
+The first whole CI run of the bank change failed
+------------------------------------------------
+
+The CI run on commit b527291 failed on three counts. The planted C2 fault no longer applied,
+because a comment beside the bank had changed after the patch was written; it was written again.
+One 25 MHz mismatch sample failed the driven bench's post, which the exact integration above
+mends. The planted width fault of the transconductor gave 1.95 ms in the model's start-up at
+ss_085C_1v62, under the 2 ms limit, so the start-up row no longer catches it; it stays in and is
+listed in ``signoff/pending``. That run also took 222 CPU-minutes against 162 in the run before
+it, while the same benches took 852.8 CPU-seconds on the banks before and 857.2 on the present
+ones (``powerup`` and ``system_25m`` at tt, both circuits run side by side on one machine).
