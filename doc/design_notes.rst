@@ -380,13 +380,13 @@ level is now held 8 us before its first check.
 The load fell under its window at fast and cold
 -----------------------------------------------
 
-Run at each end of supply and temperature, the 10 MHz load at zero amplitude read 7.00 pF at fast,
--40 C and 1.62 V (low capacitors and resistors) and 7.08 pF at 1.98 V, under 7.2 pF. The
+Run at each end of supply and temperature, the 10 MHz load at zero amplitude reads 7.00 pF at
+fast, -40 C and 1.62 V (low capacitors and resistors) and 7.08 pF at 1.98 V, under 7.2 pF. The
 self-bias resistor across the pins, in parallel with the circuit's own impedance, lowers that
 reading in proportion to abs(Rneg), which is highest at fast and cold (about 1.5 kohm): on the
-extracted core it took 0.46 pF off there. Cold and the low capacitor corner took the rest. The
-running load at ss_n40C_1v62 with high capacitors read 8.69 pF, so the spread was wider than the
-window and no centring of the banks could hold both ends. We tried three ways, each with
+extracted core it takes 0.46 pF off there. Cold and the low capacitor corner take the rest. The
+running load at ss_n40C_1v62 with high capacitors reads 8.69 pF, so the spread is wider than the
+window and no centring of the banks can hold both ends. We tried three ways, each with
 ``signoff sim`` on the extracted core, edited alike in the schematic and the extraction:
 
 - A longer self-bias resistor. Twice the length lifted the reading to 7.19 pF and four times to
@@ -395,16 +395,21 @@ window and no centring of the banks could hold both ends. We tried three ways, e
 - The resistor split with a capacitor to ground at its middle, which moves its conductance from
   across the pins onto each pin. With ideal parts it read 7.26 pF against 7.15 pF for the same
   resistance across the pins, too little.
-- A smaller MIM share. The gate share keeps its capacitance across process, so only the MIM
-  share moves with the cap corners. With five of the nine MIM units and two gate devices more
-  in each bank, the load at zero amplitude spanned 7.42 to 8.29 pF at 10 MHz over every end of
-  supply and temperature, and the running load 8.16 to 8.74 pF.
+- Banks of a quarter MIM, drawn (commit b527291): five gate devices of 7 um fingers under nine MIM
+  units of 13.9 um. The gate share keeps its capacitance across process, so the spread narrowed:
+  the load at zero amplitude read 7.32 pF at fast, -40 C and 1.62 V, and the running load 8.67 pF
+  at ss_n40C_1v62, and a whole CI run met every row. But the larger capacitance at fast corners
+  cost abs(Rneg) there (337 against 353 ohm at 25 MHz and ff_085C_1v98), and the amplitude loop
+  moved: the envelope's ripple at ff_085C_1v98 rose from 1.48 to 2.61% at 25 MHz and from 1.21 to
+  2.16% at 10 MHz, most of it the approach after the handover, and the fitted drift shares rose
+  to 1.44 at 25 MHz and ss_n40C_1v62 (0.38 before) and 0.84 at 10 MHz and ss_085C_1v62 (0.53).
+  In the model a crystal of four times R1 at 25 MHz no longer flagged at ff_085C_1v98, and the
+  planted width fault gave 1.95 ms at ss_085C_1v62, under the 2 ms that catches it. The driven
+  levels settled as before (16.8 to 18.0 us from cold against 15.0 to 19.0 us).
 
-The banks now hold five gate devices of 7 um fingers (700 um of gate in C3 and 735 um in C2)
-under nine MIM units of 13.9 um, about a quarter MIM, and the outline did not move. The 10 MHz
-load at zero amplitude reads 7.32 pF at fast, -40 C and 1.62 V, and the running load 8.67 pF at
-ss_n40C_1v62. A driven level from cold first comes within 2% of R1 after 16.8 to 18.0 us, against
-15.0 to 19.0 us before (the 300 us levels in ``doc/records.rst``).
+None was kept. The row stays listed in ``signoff/pending`` with its best figure, 7.00 pF, and
+the datasheet's pin table says where the load falls under the window. The running load, which
+sets the frequency, stays inside it.
 
 The driven bench passed a level that still moved
 ------------------------------------------------
@@ -413,7 +418,7 @@ The driven bench holds a level until the means of its last two read windows agre
 fifths of the post's limit. It took those means with ngspice's ``meas avg`` of the pin voltage
 times the carrier, which starts and ends each window on the nearest time point and takes the
 product's trapezoid over uneven steps. Both leak the quadrature part of the pin voltage, some ten
-times the in-phase part at 10 MHz, into the mean. At 10 MHz and ff_085C_1v98, on the banks above,
+times the in-phase part at 10 MHz, into the mean. At 10 MHz and ff_085C_1v98, on the banks of a quarter MIM above,
 a jump level read 0.7 ohm of movement in the deck where the post's exact integration read
 4.6 ohm, so the deck went on from a level that was still settling and the post refused it. With
 the windows' ends interpolated, the trapezoid still read a level's drift up to an ohm off at
@@ -423,14 +428,15 @@ exactly, as the post does. That took eight driven runs from 783 to 800 CPU-secon
 fixes for the same error (fine levels held 8 us before their first check, and a mirror level
 beyond a level found on R1) stay.
 
-The first whole CI run of the bank change failed
-------------------------------------------------
+The first whole CI runs of the banks of a quarter MIM failed
+-----------------------------------------------------------
 
 The CI run on commit b527291 failed on three counts. The planted C2 fault no longer applied,
-because a comment beside the bank had changed after the patch was written; it was written again.
-One 25 MHz mismatch sample failed the driven bench's post, which the exact integration above
-mends. The planted width fault of the transconductor gave 1.95 ms in the model's start-up at
-ss_085C_1v62, under the 2 ms limit, so the start-up row no longer catches it; it stays in and is
-listed in ``signoff/pending``. That run also took 222 CPU-minutes against 162 in the run before
-it, while the same benches took 852.8 CPU-seconds on the banks before and 857.2 on the present
-ones (``powerup`` and ``system_25m`` at tt, both circuits run side by side on one machine).
+because a comment beside the bank had changed after the patch was written. One 25 MHz mismatch
+sample failed the driven bench's post, which the exact integration above mends. The planted width
+fault of the transconductor gave 1.95 ms in the model's start-up at ss_085C_1v62, under the
+2 ms limit. The run on commit 3d86cb9 met every row and failed only on the rewritten C2 patch,
+which had lost its first lines. Those runs took 222 and 245 CPU-minutes against 162 in the run
+before them, while ``powerup`` and ``system_25m`` at tt took 852.8 CPU-seconds on the banks
+before and 857.2 on the new ones, run side by side on one machine, so the machine was slower,
+not the circuit.

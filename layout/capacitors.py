@@ -11,16 +11,15 @@ import devices as d  # noqa: E402
 # bank contents, re-centred after extraction
 # The MIM pitch stays fixed while the unit side is re-centred, so the outline and the ports
 # do not move.
-MIM_SIDE = 13.9
+MIM_SIDE = 18.6
 MIM_PITCH = 21.1
 MIM_COLUMNS, MIM_ROWS = 3, 3
-GATE_W, GATE_L = 7, 2
+GATE_W, GATE_L = 5, 2
 C3_GATE_FINGERS = [20] * 5
-C2_GATE_FINGERS = [21] * 5
+C2_GATE_FINGERS = [20] * 5 + [10]
 
 MIM_GAP = 1.2
-GATE_PITCH = GATE_W + 4.0
-GATE_HEIGHT = GATE_W + 1.33
+GATE_PITCH = 9.0
 GATE_ROWS = max(len(C3_GATE_FINGERS), len(C2_GATE_FINGERS))
 BANK_GAP = 6.0
 PORT_W = 2.0
@@ -50,7 +49,7 @@ def draw_bank(layout, name, fingers_per_device):
 
     # gate devices in the isolated p-well, centred under the MIM array
     widest = finger_width(max(max(C3_GATE_FINGERS), max(C2_GATE_FINGERS)))
-    stack_h = (GATE_ROWS - 1) * GATE_PITCH + GATE_HEIGHT
+    stack_h = (GATE_ROWS - 1) * GATE_PITCH + 6.33
     well = [-4.6, -4.7, widest + 5.0, stack_h + 3.1]
     dx = (array_w - (well[2] - well[0]) - 4.0) / 2 + 2.0 - well[0]
     dy = (array_h - (well[3] - well[1]) - 4.0) / 2 + 2.0 - well[1]
@@ -93,7 +92,7 @@ def draw_bank(layout, name, fingers_per_device):
 
     # pin bus down and out of the bottom plate, up to the top plates
     landing = d.box(bus_x - 0.5, -3.8, bus_x + 1.5, -1.8)
-    top_row = y0 + (GATE_ROWS - 1) * GATE_PITCH + GATE_HEIGHT
+    top_row = y0 + (GATE_ROWS - 1) * GATE_PITCH + 6.33
     d.rect(cell, "met2", bus_x, landing.top * 0.001, bus_x + 1.0, top_row)
     d.via_stack(cell, landing, "met2", "met4")
 

@@ -42,8 +42,8 @@ xboost7 XO PBOOST7 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48
 * amplitude loop and every driven reading, so the resistor is no larger: at about 280 kohm a
 * driven level at 25 MHz stayed outside 2% of R1 for 250 us at tt. Across the pins it adds
 * about 3 ohm of loss in regulation at 25 MHz and 23 ohm at 10 MHz. At zero amplitude, where
-* abs(Rneg) is over 1 kohm at 10 MHz, it lowers the load reading by about 0.45 pF at fast and
-* cold, which the banks' centring takes in.
+* abs(Rneg) is over 1 kohm at 10 MHz, it lowers the load reading by about 0.46 pF at fast and
+* cold.
 xbias00 XO bias01 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
 xbias01 bias01 bias02 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
 xbias02 bias02 bias03 VSS sky130_fd_pr__res_high_po w=0.35 l=26.75
