@@ -57,11 +57,13 @@ Pins
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
-     - The specification holds over this range and from -40 to 85 C.
+     - The specification holds over this range and from -40 to 85 C, except that the 10 MHz
+       load at zero amplitude falls under 7.2 pF at fast and cold: 7.00 pF at -40 C and 1.62 V,
+       7.08 pF at 1.98 V.
    * - XI
      - analog
      - Self-biased at the amplifier's gate, swinging at the regulated amplitude
-     - Crystal pin 1, amplifier gate and C3 (about 17 pF on chip).
+     - Crystal pin 1, amplifier gate and C3 (about 16 pF on chip).
    * - XO
      - analog
      - Self-biased through a poly resistor of about 110 kohm from XI, swinging in antiphase
@@ -236,6 +238,10 @@ of T/100 or less. The trapezoidal rule lowers a resonance by about (w h)^2/12 at
 ``benches/system.py`` adds that share up over the steps that the run took and takes it out of
 the reading. Rows ``main_10m`` and ``main_25m`` judge the circuit's own error, which is the raw
 reading less the integrator's share.
+
+The corrected reading is good to about 25 ppm. The running load of the driven bench gives the
+circuit's offset more closely: at tt_027C_1v80 it puts the crystal about 5 ppm (10 MHz) and 6 ppm
+(25 MHz) under its 8 pF frequency.
 
 .. include:: datasheet_frequency.rst
 

@@ -178,7 +178,8 @@ from the CI run named in ``README.md`` unless a record is named.
      - The MIM units went from 19.9 to 18 um, centred on the extracted figures, and then to
        18.6 um when the crossings read 7.06 pF at zero amplitude.
      - Rows cload_10m, cload_25m, cload_run_10m and cload_run_25m on the extracted core, and the
-       crossings in ``doc/records.rst`` (7.29 to 8.78 pF).
+       crossings in ``doc/records.rst`` (6.98 to 8.78 pF; under 7.2 pF only at 10 MHz and zero
+       amplitude at fast and cold, R28).
    * - R12
      - A crystal of three times the nominal R1 settled under the flag (0.48 against 0.51 Vpp at
        ss_085C_1v62), so CLOCK_READY never rose.
@@ -308,7 +309,8 @@ unless a record is named.
        never flags.
      - ``model_records`` at the four corners in both ranges, ``doc/records.rst``.
    * - R28
-     - At fast and cold with low capacitors the 10 MHz load read 7.00 pF at zero amplitude.
+     - At fast, cold, low-capacitor corners the 10 MHz load reads 7.00 pF.
      - Minor
-     - MIM cut to a quarter of each bank.
-     - Rows cload_10m_crossings and cload_25m_crossings; ``make crossings``.
+     - None kept: a longer or split self-bias resistor and a quarter-MIM bank each cost more
+       elsewhere.
+     - Row cload_10m_crossings, out of reach.

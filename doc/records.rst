@@ -14,7 +14,7 @@ Crossings
 ranges allow: slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V and at
 1.62 V, and the passives against the transistors (slow and cold with low resistors and
 capacitors, fast and hot with high ones). The table below comes from the circuit of commit
-b527291, with the commands of ``make crossings`` run five at a time on 2026-12-25.
+d6e9ccb, with the commands of ``make crossings`` run five at a time on 2026-12-25.
 ``regulator_drive``, ``squarer_drive`` and ``capacitor_cv`` simulate their block's schematic
 alone. ``ac_25m``, ``ac_10m``, the driven benches ``amplitude_25m`` and ``amplitude_10m``, and
 ``powerup`` simulate the extracted core.
@@ -32,74 +32,72 @@ alone. ``ac_25m``, ``ac_10m``, the driven benches ``amplitude_25m`` and ``amplit
      - Duty at 0.4 Vpp
      - Bias settled (us)
    * - ss_n40C_1v98
-     - 8.27 / 8.05
+     - 8.29 / 8.07
      - 8.78 / 8.76
-     - 387 / 1318
-     - 0.481 / 0.490
+     - 386 / 1315
+     - 0.480 / 0.490
      - 0.445
      - 0.236 / 0.191
      - 50.11%
-     - 12.9
+     - 13.0
    * - ff_085C_1v62
-     - 7.71 / 7.54
-     - 7.97 / 8.00
-     - 339 / 1128
-     - 0.703 / 0.725
+     - 7.42 / 7.23
+     - 7.70 / 7.70
+     - 353 / 1185
+     - 0.709 / 0.729
      - 0.693
      - 0.376 / 0.300
      - 50.93%
      - 10.5
    * - ff_n40C_1v98
-     - 7.71 / 7.44
-     - 8.31 / 8.28
-     - 413 / 1414
-     - 0.495 / 0.510
+     - 7.36 / 7.08
+     - 7.97 / 7.94
+     - 430 / 1489
+     - 0.497 / 0.512
      - 0.452
      - 0.240 / 0.194
      - 50.39%
-     - 10.4
+     - 10.3
    * - ff_n40C_1v62
-     - 7.58 / 7.32
-     - 8.22 / 8.20
-     - 413 / 1414
-     - 0.511 / 0.526
+     - 7.27 / 7.00
+     - 7.91 / 7.89
+     - 429 / 1482
+     - 0.512 / 0.528
      - 0.471
      - 0.252 / 0.213
      - 50.88%
      - 10.8
    * - ss_n40C_1v62, passives low
-     - 7.55 / 7.29
-     - 8.19 / 8.18
-     - 414 / 1419
-     - 0.516 / 0.533
+     - 7.26 / 6.98
+     - 7.89 / 7.87
+     - 429 / 1485
+     - 0.518 / 0.535
      - 0.483
      - 0.253 / 0.216
      - 51.58%
      - 12.8
    * - ff_085C_1v98, passives high
-     - 8.37 / 8.23
-     - 8.57 / 8.55
-     - 315 / 1043
-     - 0.664 / 0.677
+     - 8.39 / 8.25
+     - 8.59 / 8.56
+     - 314 / 1041
+     - 0.665 / 0.678
      - 0.658
      - 0.348 / 0.273
      - 50.75%
-     - 11.4
+     - 11.3
 
-Every figure that a row of the specification holds is inside its limit. The nearest are the
-10 MHz loads at zero amplitude at slow and cold with low passives (7.29 pF), which lies outside
-the specification's pairing of the passives with the transistors, and at fast and cold at 1.62 V
-(7.32 pF), both against 7.2 pF. The running load, which project rows hold at the four corners,
-comes nearest its limit at ss_n40C_1v98: 8.78 pF at 25 MHz against 8.8 pF, because the gate
-share, with its gates on VDD, gains capacitance with the supply. CLOCK_READY stayed under 12 mV
-through every power-up, the flag rose at every crossing, and every run gave its figures. The AC
-load at every end of supply and temperature is also held in CI by the rows
-``cload_10m_crossings`` and ``cload_25m_crossings``.
+The 10 MHz load at zero amplitude falls under 7.2 pF at fast and cold: 7.08 pF at 1.98 V and
+7.00 pF at 1.62 V, and 6.98 pF at slow and cold with low passives, which lies outside the
+specification's pairing of the passives with the transistors. The row ``cload_10m_crossings``
+holds the first two in CI and is listed as out of reach (``doc/attempts/``). Every other figure
+that a row of the specification holds is inside its limit. The running load, which project rows
+hold at the four corners, stays inside the window at every crossing and comes nearest its limit
+at ss_n40C_1v98: 8.78 pF at 25 MHz against 8.8 pF. CLOCK_READY stayed under 12 mV through every
+power-up, the flag rose at every crossing, and every run gave its figures.
 
-Earlier passes, on the circuit of commit 21277d2 with MIM units of 18 and then 18.6 um in banks
-of about 45% MIM, never ran fast and cold at 1.62 V. Those banks, with the regulator and
-self-bias of commit 32654e8, read the 10 MHz load at zero amplitude as 7.00 pF there
-(``doc/design_notes.rst``).
+An earlier pass, on the circuit of commit 21277d2, ran the crossings without fast and cold at
+1.62 V and read the 10 MHz load at zero amplitude down to 7.25 pF at slow and cold with low
+passives; the self-bias resistor went from 250 to 110 kohm after it.
 
 The C-V sweep of the banks alone (``capacitor_cv``) gives the bank's capacitance 0.45 V either side
 of the pin bias:
@@ -112,29 +110,29 @@ of the pin bias:
      - C2 at -0.45 / 0 / +0.45 V (pF)
      - MIM share C3 / C2
    * - ss_n40C_1v98
-     - 15.24 / 15.08 / 14.46
-     - 15.80 / 15.63 / 14.99
-     - 26.6% / 25.7%
+     - 15.15 / 15.03 / 14.59
+     - 15.95 / 15.82 / 15.34
+     - 47.4% / 45.1%
    * - ff_085C_1v62
-     - 14.19 / 13.88 / 12.22
-     - 14.75 / 14.42 / 12.67
-     - 22.5% / 21.6%
+     - 13.49 / 13.26 / 12.08
+     - 14.28 / 14.03 / 12.73
+     - 42.0% / 39.7%
    * - ff_n40C_1v98
-     - 14.39 / 14.24 / 13.79
-     - 14.95 / 14.79 / 14.33
-     - 21.9% / 21.1%
+     - 13.63 / 13.52 / 13.20
+     - 14.43 / 14.31 / 13.96
+     - 41.2% / 39.0%
    * - ff_n40C_1v62
-     - 14.28 / 13.96 / 10.28
-     - 14.83 / 14.50 / 10.63
-     - 22.3% / 21.5%
+     - 13.55 / 13.32 / 10.68
+     - 14.34 / 14.10 / 11.19
+     - 41.9% / 39.6%
    * - ss_n40C_1v62, passives low
-     - 14.22 / 13.82 / 8.89
-     - 14.78 / 14.36 / 9.18
-     - 22.6% / 21.7%
+     - 13.51 / 13.22 / 9.70
+     - 14.30 / 13.99 / 10.11
+     - 42.2% / 39.9%
    * - ff_085C_1v98, passives high
-     - 15.21 / 15.05 / 14.64
-     - 15.77 / 15.60 / 15.17
-     - 26.7% / 25.7%
+     - 15.12 / 15.01 / 14.72
+     - 15.92 / 15.80 / 15.48
+     - 47.5% / 45.1%
 
 These are the schematic banks, without the p-well junction and plate wiring that the extraction
 adds (about 1 pF a pin). At 1.62 V and -40 C the gate share leaves strong inversion 0.45 V above
@@ -385,12 +383,13 @@ approach of about 20 us, and the 2 Mohm node then wandered, which the spread of 
 shows. After the change the detector gate stays within 0.6 mV of the reference from 3 us on, and
 XI's DC level settles in about 20 us (0.445, 0.408, 0.397 and 0.396 V at 3, 10, 20 and 40 us).
 
-A third set ran on 2026-12-25 on the banks of a quarter MIM (commit b527291), with the circuit of
+A third set ran on 2026-12-25 on the banks of a quarter MIM (commit b527291), which were tried for
+the load at fast and cold and not kept (``doc/design_notes.rst``), with the present circuit of
 commit 32654e8 (banks of about 45% MIM) run again beside it, both read by one rule. abs(Rneg) at
 10, 20 and 50 us is the ten-cycle mean centred there. "First within" is the end of the first
 ten-cycle mean within 2% of R1 of the mean over the last 100 us, "stays within" the time after
 which every one is, and the range is that of the ten-cycle means from 20 us on. The same drive
-gives a higher abs(Rneg) on the new banks, because the load and so the gate's swing moved.
+gives a higher abs(Rneg) on the banks tried, because the load and so the gate's swing moved.
 
 .. list-table::
    :header-rows: 1
@@ -468,16 +467,17 @@ gives a higher abs(Rneg) on the new banks, because the load and so the gate's sw
      - 118.0 us
      - 4.18
 
-A level from cold first comes within 2% of R1 after 16.8 to 18.0 us on the present banks, against
-15.0 to 19.0 us on the banks before, so still not within 10 us. Most of that is the gate's DC
-level falling by 50 to 100 mV from the zero-amplitude bias through the self-bias resistor, while
-the regulator's filter (1.4 us) follows. At ss_085C_1v62 the ten-cycle means of both sets then
-wander over a range of 2.5 to 4.3 ohm for hundreds of microseconds, which takes them out of the
-band again at times, so "stays within" there reads 118 to 212 us or, by chance of the wander,
-15 us. The driven bench therefore holds each level until two successive read windows agree, and
-its fine levels start from a settled neighbour 0.008 to 0.013 Vpp away. The three changes tried
-on the way are in ``doc/design_notes.rst``; the from-cold figure stays listed in
-``signoff/pending`` (driven_level_settling).
+A level from cold first comes within 2% of R1 after 15.0 to 19.0 us on the present banks (16.8 to
+18.0 us on the banks tried), so not within 10 us. Most of that is the gate's DC level falling by
+50 to 100 mV from the zero-amplitude bias through the self-bias resistor, while the regulator's
+filter (1.4 us) follows. At ss_085C_1v62 the ten-cycle means of both sets then wander over a range
+of 2.5 to 4.3 ohm for hundreds of microseconds, which takes them out of the band again at times,
+so "stays within" there reads 118 to 212 us or, by chance of the wander, 15 us. The driven bench
+therefore holds each level until two successive read windows agree, and its fine levels start
+from a settled neighbour 0.008 to 0.013 Vpp away. In the CI run named in ``README.md`` they moved
+by at most 0.48 ohm (25 MHz, limit 1.2) and 1.22 ohm (10 MHz, limit 3) over their read window,
+mismatch samples included. The three changes tried on the way are in ``doc/design_notes.rst``;
+the from-cold figure stays listed in ``signoff/pending`` (driven_level_settling).
 
 Third overtone
 --------------

@@ -38,12 +38,14 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5c
 | abs(Rneg), 25 MHz, boost off (rneg_25m, core_rneg_25m) | ac_25m | extracted | at least 240 ohm | 366 ohm | 314 ohm | ss_085C_1v62 |
 | Load, AC, 10 MHz (cload_10m) | ac_10m | extracted | 7.2 to 8.8 pF | 7.66 pF | 7.32 pF | ff_085C_1v98 |
 | Load, AC, 25 MHz (cload_25m) | ac_25m | extracted | 7.2 to 8.8 pF | 7.86 pF | 7.52 pF | ff_085C_1v98 |
+| Load, AC, 10 MHz, each end of supply and temperature (cload_10m_crossings, open) | ac_10m | extracted | 7.2 to 8.8 pF | 7.48 to 7.78 pF | 7.00 pF, missed | ff_085C_1v98, -40 C, 1.62 V |
+| Load, AC, 25 MHz, each end of supply and temperature (cload_25m_crossings) | ac_25m | extracted | 7.2 to 8.8 pF | 7.71 to 7.95 pF | 7.27 pF | ff_085C_1v98, -40 C, 1.62 V |
 | Running load, 10 MHz (cload_run_10m) | amplitude_10m | extracted | 7.2 to 8.8 pF | 8.22 pF | 8.69 pF | ss_n40C_1v62 |
 | Running load, 25 MHz (cload_run_25m) | amplitude_25m | extracted | 7.2 to 8.8 pF | 8.30 pF | 8.70 pF | ss_n40C_1v62 |
-| Regulated amplitude, 10 MHz (vpp_10m) | amplitude_10m | extracted | 0.4 to 0.9 Vpp | 0.614 Vpp | 0.505 Vpp | ss_n40C_1v62 |
-| Regulated amplitude, 25 MHz (vpp_25m) | amplitude_25m | extracted | 0.4 to 0.9 Vpp | 0.601 Vpp | 0.495 Vpp | ss_n40C_1v62 |
-| 16 mismatch samples, 10 MHz (vpp_10m_mismatch) | amplitude_10m | extracted | 0.4 to 0.9 Vpp | 0.591 to 0.624 Vpp | | tt only |
-| 16 mismatch samples, 25 MHz (vpp_25m_mismatch) | amplitude_25m | extracted | 0.4 to 0.9 Vpp | 0.579 to 0.612 Vpp | | tt only |
+| Regulated amplitude, 10 MHz (vpp_10m) | amplitude_10m | extracted | 0.4 to 0.9 Vpp | 0.614 Vpp | 0.506 Vpp | ss_n40C_1v62 |
+| Regulated amplitude, 25 MHz (vpp_25m) | amplitude_25m | extracted | 0.4 to 0.9 Vpp | 0.600 Vpp | 0.496 Vpp | ss_n40C_1v62 |
+| 16 mismatch samples, 10 MHz (vpp_10m_mismatch) | amplitude_10m | extracted | 0.4 to 0.9 Vpp | 0.591 to 0.625 Vpp | | tt only |
+| 16 mismatch samples, 25 MHz (vpp_25m_mismatch) | amplitude_25m | extracted | 0.4 to 0.9 Vpp | 0.579 to 0.611 Vpp | | tt only |
 | Frequency error, 10 MHz (main_10m) | system_10m | extracted | within 200 ppm | -26.9 ppm | -26.9 ppm | tt_027C_1v80 |
 | Frequency error, 25 MHz (main_25m) | system_25m | extracted | within 200 ppm | +17.4 ppm | +18.0 ppm | ff_085C_1v98 |
 | Duty into 100 fF, 10 MHz (duty_10m) | system_10m | extracted | 45 to 55% | 49.9% | 51.1% | ss_n40C_1v62 |
@@ -68,20 +70,20 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5c
 
 The system benches run the logic in d_cosim, which draws no supply current, so `power_25m` counts the logic's interface cells but not the logic. The logic's 48.8 uW is OpenROAD's `report_power` on the routed logic at the typical Liberty corner, from the run of commit 99eeaa2, which this work did not change; the sum is ours.
 
-The frequency error is the circuit's own: `benches/system.py` adds up the trapezoidal rule's lowering of the resonance, (w h)^2/12, over the steps it read the frequency at (-197 to -199 ppm at 25 MHz, -88 ppm at 10 MHz) and takes it out of the raw reading. Between two runs at tt that read the frequency at T/128 and T/190 the corrected figure moved by about 17 ppm, so it is good to about that.
+The frequency error is the circuit's own: `benches/system.py` adds up the trapezoidal rule's lowering of the resonance, (w h)^2/12, over the steps it read the frequency at (-197 to -199 ppm at 25 MHz, -88 ppm at 10 MHz) and takes it out of the raw reading. Between two runs at tt that read the frequency at T/128 and T/190 the corrected figure moved by about 17 ppm, and against the running load of the driven bench it is good to about 25 ppm. At tt_027C_1v80 the running load (8.22 pF at 10 MHz, 8.30 pF at 25 MHz) puts the crystal about 5 and 6 ppm under its 8 pF frequency.
 
 The regulated amplitude of the driven bench (`amplitude_*`, levels read once settled) and the closed loop's amplitude before the reference step (`system_*`), from the same CI run:
 
 | Corner | 25 MHz driven (Vpp) | 25 MHz closed loop (Vpp) | 10 MHz driven (Vpp) | 10 MHz closed loop (Vpp) |
 |---|---|---|---|---|
-| tt_027C_1v80 | 0.6008 | 0.6032 | 0.6142 | 0.6192 |
-| ss_n40C_1v62 | 0.4953 | 0.4962 | 0.5055 | 0.5067 |
-| ss_085C_1v62 | 0.6876 | 0.6882 | 0.6997 | 0.7010 |
-| ff_085C_1v98 | 0.6940 | 0.6982 | 0.7140 | 0.7131 |
+| tt_027C_1v80 | 0.6004 | 0.6032 | 0.6144 | 0.6192 |
+| ss_n40C_1v62 | 0.4956 | 0.4962 | 0.5060 | 0.5067 |
+| ss_085C_1v62 | 0.6864 | 0.6882 | 0.7001 | 0.7010 |
+| ff_085C_1v98 | 0.6948 | 0.6982 | 0.7146 | 0.7131 |
 
 They agree within 0.8% everywhere. The loop's margin comes from the system benches, which step IBIAS from 10 to 13 uA once the loop has settled after the handover and fit two closed-loop poles to the envelope's response. A long closed-loop run without the logic at T/40 at tt gave 73.1 degrees against the 74.3 here (`doc/records.rst`).
 
-What stays open is listed in `signoff/pending`. At most corners the ripple window (100 us at 25 MHz, 200 us at 10 MHz) is shorter than one period of the loop's fitted crossover, and the envelope there still carries some of its approach from the handover. A driven level from cold takes 14 to 20 us, not 10, to come within 2% of R1. The CI run took 162 CPU-minutes against a budget of 150. Runs outside CI are in `doc/records.rst`.
+What stays open is listed in `signoff/pending`. The 10 MHz load at zero amplitude falls to 7.00 pF at fast transistors, -40 C and 1.62 V, under 7.2 pF. Three attempts to lift it (`doc/attempts/`) gained too little or cost the driven levels' settling or the amplitude loop more than they gained, so the row `cload_10m_crossings` is held as out of reach; the running load there stays inside the window. At most corners the ripple window (100 us at 25 MHz, 200 us at 10 MHz) is shorter than one period of the loop's fitted crossover, and the envelope there still carries some of its approach from the handover. A driven level from cold takes 14 to 20 us, not 10, to come within 2% of R1. The CI run took 162 CPU-minutes against a budget of 150. Runs outside CI are in `doc/records.rst`.
 
 The core layout (`make picture`, from `layout/render.py`):
 
@@ -112,4 +114,4 @@ The project needs these tools, which it does not install: the sign-off command `
 | `signoff/` | The configuration, the specification's locked limits and the list of open items |
 | `layout/` | The klayout.db script of the core, one file a block, and the finger merge of its extraction |
 | `tests/` | Tests of the measurements, own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | Datasheet with its generator, tables and plots, design review, design notes and recorded runs |
+| `doc/` | Datasheet with its generator, tables and plots, design review, design notes, recorded runs, and in `doc/attempts/` the attempts on a row out of reach |
